@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+"""Figures of the potbandpass transient benches."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def load(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column must be time, header is {header}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time does not increase")
+    names = [name.lower() for name in header]
+    result = {}
+    for column in ["time"] + list(columns):
+        if column.lower() not in names:
+            raise MeasureError(f"{path}: no column {column}, header is {header}")
+        result[column] = data[:, names.index(column.lower())]
+    return result
+
+
+# signal helpers
+
+def window(t, v, start, stop):
+    """Samples of v over [start, stop], with both ends interpolated."""
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run {t[0]:g} to {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return tw, vw
+
+
+def component(t, v, freq, start, periods):
+    """Complex amplitude of v at freq over whole periods from start (trapezoidal integration)."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError(f"periods must be a whole number, got {periods}")
+    stop = start + periods / freq
+    tw, vw = window(t, v, start, stop)
+    phase = np.exp(-2j * math.pi * freq * tw)
+    return 2.0 / (stop - start) * np.trapezoid(vw * phase, tw)
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, rising or falling, by linear interpolation."""
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(t, v, level, rising=True, name="signal"):
+    found = crossings(t, v, level, rising)
+    if len(found) == 0:
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"{name} does not {edge} through {level:g} V")
+    return found[0]
+
+
+def settle_time(t, v, start, band):
+    """Time after start from which v stays within band of its final value v[-1]."""
+    after = t >= start
+    outside = np.nonzero(after & (np.abs(v - v[-1]) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise MeasureError("the signal is still outside its band at the end of the run")
+    # interpolate the exit from the band between the last outside point and the next one
+    t0, t1 = t[last], t[last + 1]
+    e0, e1 = abs(v[last] - v[-1]) - band, abs(v[last + 1] - v[-1]) - band
+    exit_time = t0 + e0 * (t1 - t0) / (e0 - e1) if e0 != e1 else t1
+    return max(exit_time - start, 0.0)
+
+
+def mean_over(t, signal, start, stop):
+    tw, sw = window(t, signal, start, stop)
+    return np.trapezoid(sw, tw) / (stop - start)
+
+
+# figures
+
+def gain_db(t, vin, vout, freq, periods):
+    """Gain at freq from the last whole input periods of the run."""
+    start = t[-1] - periods / freq
+    a_in = abs(component(t, vin, freq, start, periods))
+    a_out = abs(component(t, vout, freq, start, periods))
+    if a_in <= 0:
+        raise MeasureError("no input component at the measurement frequency")
+    return 20 * math.log10(a_out / a_in), a_in, a_out
+
+
+def thd_db(t, vout, freq, periods, harmonics=5):
+    """Total harmonic distortion from the 2nd to the given harmonic, over the last whole periods."""
+    start = t[-1] - periods / freq
+    fundamental = abs(component(t, vout, freq, start, periods))
+    if fundamental <= 0:
+        raise MeasureError("no fundamental in the output")
+    power = sum(abs(component(t, vout, n * freq, start, n * periods)) ** 2
+                for n in range(2, harmonics + 1))
+    if power <= 0:
+        return -300.0
+    return 10 * math.log10(power / fundamental ** 2)
+
+
+def bias_settle_us(t, en, nodes, vdd):
+    """Largest time after en rises for each node to stay within 2% of its step from parked to final."""
+    t_en = first_crossing(t, en, vdd / 2, True, "en")
+    worst = 0.0
+    results = {}
+    for name, v in nodes.items():
+        parked = np.interp(t_en, t, v)
+        step = abs(v[-1] - parked)
+        if step < 1e-3:
+            raise MeasureError(f"{name} moves only {step * 1e3:.3f} mV after en rises")
+        settle = settle_time(t, v, t_en, 0.02 * step)
+        results[name] = settle * 1e6
+        worst = max(worst, settle * 1e6)
+    return worst, results
+
+
+def valid_samples(t, clk, vout, vdd, guard):
+    """Output samples at the end of phase 2, a guard time before each rising clk edge."""
+    edges = crossings(t, clk, vdd / 2, True) - guard
+    edges = edges[(edges > t[0]) & (edges <= t[-1])]
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges in the run")
+    return edges, np.interp(edges, t, vout)
+
+
+def out_settle_ms(t, en, clk, vout, vdd, band=0.010, guard=0.2e-6, tail=1e-3, margin=2e-3):
+    """Time after en rises from which every valid sample stays within band of the mean of the last ms."""
+    t_en = first_crossing(t, en, vdd / 2, True, "en")
+    times, samples = valid_samples(t, clk, vout, vdd, guard)
+    last = times > times[-1] - tail
+    if np.count_nonzero(last) < 10:
+        raise MeasureError("fewer than ten valid samples in the last millisecond")
+    quiescent = samples[last].mean()
+    after = times > t_en
+    outside = np.nonzero(after & (np.abs(samples - quiescent) > band))[0]
+    settle = times[outside[-1] + 1] - t_en if len(outside) else times[after][0] - t_en
+    if times[-1] - (t_en + settle) < margin:
+        raise MeasureError(f"settling at {settle * 1e3:.3f} ms leaves less than {margin * 1e3:g} ms "
+                           f"of run after it; lengthen the run")
+    return settle * 1e3, quiescent
+
+
+def supply_average(t, clk, current, vdd, periods, start):
+    """Mean of current over whole clock periods from the first rising clk edge after start."""
+    edges = crossings(t, clk, vdd / 2, True)
+    edges = edges[edges >= start]
+    if len(edges) < periods + 1:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} whole clock periods after {start:g} s, "
+                           f"{periods} needed")
+    return mean_over(t, current, edges[0], edges[periods])
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=["gain", "thd", "wake", "supply", "powerdown"])
+    parser.add_argument("file")
+    parser.add_argument("--freq", type=float, default=1360.0)
+    parser.add_argument("--periods", type=int, default=3)
+    parser.add_argument("--clock-periods", type=int, default=10)
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--blocks", nargs="*", default=[],
+                        help="names of per-block supply sources to average beside vdd")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.file if os.path.isabs(args.file) else os.path.join(folder, args.file)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    try:
+        if args.figure == "gain":
+            data = load(path, ["v(in)", "v(out)"])
+            gain, a_in, a_out = gain_db(data["time"], data["v(in)"], data["v(out)"],
+                                        args.freq, args.periods)
+            print(f"in_peak_mv = {a_in * 1e3:.3f}")
+            print(f"out_peak_mv = {a_out * 1e3:.3f}")
+            print(f"gain_db = {gain:.4f}")
+        elif args.figure == "thd":
+            data = load(path, ["v(in)", "v(out)"])
+            gain, a_in, a_out = gain_db(data["time"], data["v(in)"], data["v(out)"],
+                                        args.freq, args.periods)
+            print(f"out_peak_mv = {a_out * 1e3:.3f}")
+            print(f"thd_db = {thd_db(data['time'], data['v(out)'], args.freq, args.periods):.2f}")
+        elif args.figure == "wake":
+            names = ["v(xdut.vbn)", "v(xdut.vbcn)", "v(xdut.vbp)", "v(xdut.vbcp)"]
+            data = load(path, ["v(en)", "v(clk)", "v(out)"] + names)
+            worst, each = bias_settle_us(data["time"], data["v(en)"],
+                                         {name: data[name] for name in names}, vdd)
+            for name, value in each.items():
+                label = name[len("v(xdut."):-1]
+                print(f"settle_{label}_us = {value:.3f}")
+            print(f"bias_settle_us = {worst:.3f}")
+            settle, quiescent = out_settle_ms(data["time"], data["v(en)"], data["v(clk)"],
+                                              data["v(out)"], vdd)
+            print(f"out_quiescent_v = {quiescent:.5f}")
+            print(f"out_settle_ms = {settle:.4f}")
+        elif args.figure in ("supply", "powerdown"):
+            blocks = [f"i({name})" for name in args.blocks]
+            data = load(path, ["v(clk)", "i(vdd)"] + blocks)
+
+            def average(column):
+                return -supply_average(data["time"], data["v(clk)"], data[column], vdd,
+                                       args.clock_periods, args.start)
+
+            if args.figure == "supply":
+                print(f"idd_ua = {average('i(vdd)') * 1e6:.4f}")
+            else:
+                total = average("i(vdd)")
+                rest = total
+                for column, name in zip(blocks, args.blocks):
+                    value = average(column)
+                    rest -= value
+                    print(f"idd_{name}_na = {value * 1e9:.3f}")
+                if blocks:
+                    print(f"idd_switches_and_rest_na = {rest * 1e9:.3f}")
+                print(f"idd_na = {total * 1e9:.3f}")
+    except MeasureError as error:
+        print(f"measure {args.figure}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+potbandpass power-down current
+* idd_na is the vdd current of the whole filter averaged over 15 whole clock periods from
+* 0.2 ms, with en low and clk running at the pin. The reference and vcm come from their own
+* sources and are excluded. Each block is also simulated alone, in the state that power-down
+* gives it, on a supply of its own, and its current printed beside the total.
+
+.include cells/pbp_filter.spice
+.include cells/pbp_biquad.spice
+.include build/ctrl/pbp_ctrl.spice
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+vref vref 0 {vdd}
+iref vref iref 100n
+
+* clock running, enable held low, through 1 kOhm
+vclk clk_src 0 pulse(0 {vdd} 0 10n 10n {10u-10n} 20u)
+rclk clk_src clk 1k
+ven en_src 0 0
+ren en_src en 1k
+
+* input at vcm through 1 kOhm
+vin in_src 0 {vdd/2}
+rin in_src in 1k
+
+xdut vdd 0 en clk iref vcm in out pbp_filter
+cload out 0 1p
+
+* four OTAs alone, parked as the bias generator and reset switches leave them
+vdd_ota vdd_ota 0 {vdd}
+xota1 vdd_ota 0 vcm ota_out1 ota_out1 0 0 vdd_ota vdd_ota vdd_ota pbp_ota
+xota2 vdd_ota 0 vcm ota_out2 ota_out2 0 0 vdd_ota vdd_ota vdd_ota pbp_ota
+xota3 vdd_ota 0 vcm ota_out3 ota_out3 0 0 vdd_ota vdd_ota vdd_ota pbp_ota
+xota4 vdd_ota 0 vcm ota_out4 ota_out4 0 0 vdd_ota vdd_ota vdd_ota pbp_ota
+
+* bias generator alone, its reference clamped
+vdd_bias vdd_bias 0 {vdd}
+vref_bias vref_bias 0 {vdd}
+iref_bias vref_bias iref_bias 100n
+xbias_alone vdd_bias 0 iref_bias vdd_bias b_vbn b_vbcn b_vbp b_vbcp pbp_bias
+
+* clock generator alone, stopped
+vdd_clkgen vdd_clkgen 0 {vdd}
+xclkgen_alone vdd_clkgen 0 0 0 g_p1 g_p1_b g_p1d g_p1d_b g_p2 g_p2_b g_p2d g_p2d_b pbp_clkgen
+
+* control logic alone, clk running at its pin
+vdd_ctrl vdd_ctrl 0 {vdd}
+rclk_ctrl clk_src clk_ctrl 1k
+xctrl_alone clk_ctrl 0 c_pd c_rst c_rst_b c_clk_en c_clk_gated vdd_ctrl 0 pbp_ctrl
+
+.save v(clk) i(vdd) i(vdd_ota) i(vdd_bias) i(vdd_clkgen) i(vdd_ctrl)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 0.5m
+wrdata powerdown.txt v(clk) i(vdd) i(vdd_ota) i(vdd_bias) i(vdd_clkgen) i(vdd_ctrl)
+.endc
+.end

@@ -1,0 +1,35 @@
+potbandpass active supply current
+* idd_ua is the vdd current averaged over 50 whole clock periods from 0.5 ms, after wake-up,
+* with 100 mV peak at 1.36 kHz running. The reference and vcm come from their own sources.
+
+.include cells/pbp_filter.spice
+.include cells/pbp_biquad.spice
+.include build/ctrl/pbp_ctrl.spice
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+vref vref 0 {vdd}
+iref vref iref 100n
+
+* clock and enable through 1 kOhm with 10 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 10n 10n {10u-10n} 20u)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 13u 0 13.01u {vdd})
+ren en_src en 1k
+
+* input through 1 kOhm
+vin in_src 0 sin({vdd/2} 0.1 1.36k)
+rin in_src in 1k
+
+xdut vdd 0 en clk iref vcm in out pbp_filter
+cload out 0 1p
+
+.save v(clk) i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 1.55m
+wrdata supply.txt v(clk) i(vdd)
+.endc
+.end

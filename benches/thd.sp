@@ -1,0 +1,37 @@
+potbandpass THD at 1.36 kHz, 300 mV peak
+* thd_db is the power of harmonics 2 to 5 of v(out) over its 1.36 kHz component, over the
+* last three whole input periods (9.75 ms run, window from 7.54 ms). Reset falls about
+* 0.25 ms after en, so the window opens more than five 1.45 ms envelope time constants later.
+
+.include cells/pbp_filter.spice
+.include cells/pbp_biquad.spice
+.include build/ctrl/pbp_ctrl.spice
+.csparam vdd={vdd}
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+vref vref 0 {vdd}
+iref vref iref 100n
+
+* clock and enable through 1 kOhm with 10 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 10n 10n {10u-10n} 20u)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 13u 0 13.01u {vdd})
+ren en_src en 1k
+
+* input through 1 kOhm
+vin in_src 0 sin({vdd/2} 0.3 1.36k)
+rin in_src in 1k
+
+xdut vdd 0 en clk iref vcm in out pbp_filter
+cload out 0 1p
+
+.save v(in) v(out)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 9.75m
+wrdata thd.txt v(in) v(out)
+.endc
+.end

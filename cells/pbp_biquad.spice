@@ -1,0 +1,68 @@
+* potbandpass biquads
+
+* Fleischer-Laker biquad core
+* Integrator A transfers in p1, integrator B in p2. Summing-side switches open on p1/p2,
+* signal-side switches on the later-falling p1d/p2d (bottom-plate sampling).
+.subckt pbp_biquad_core vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
++ vbn vbcn vbp vbcp a_vg va cf_r cf_l b_vg b_r cc_l ci_l cq_l
+
+* OTAs
+xota_a vdd vss vcm a_vg va vbn vbcn vbp vbcp pd pbp_ota
+xota_b vdd vss vcm b_vg out vbn vbcn vbp vbcp pd pbp_ota
+
+* CF, inverting non-delayed into A
+xs_cf_l1 cf_l out p1d p1d_b vdd vss pbp_tgate
+xs_cf_l2 cf_l vcm p2d p2d_b vdd vss pbp_tgate
+xs_cf_r1 cf_r a_vg p1 p1_b vdd vss pbp_tgate
+xs_cf_r2 cf_r vcm p2 p2_b vdd vss pbp_tgate
+
+* shared summing-side plate of CC, CI, CQ into B
+xs_b_r1 b_r vcm p1 p1_b vdd vss pbp_tgate
+xs_b_r2 b_r b_vg p2 p2_b vdd vss pbp_tgate
+
+* CC, non-inverting delayed from A
+xs_cc_l1 cc_l va p1d p1d_b vdd vss pbp_tgate
+xs_cc_l2 cc_l vcm p2d p2d_b vdd vss pbp_tgate
+
+* CI, non-inverting delayed from the input
+xs_ci_l1 ci_l in p1d p1d_b vdd vss pbp_tgate
+xs_ci_l2 ci_l vcm p2d p2d_b vdd vss pbp_tgate
+
+* CQ, inverting non-delayed damping of B
+xs_cq_l1 cq_l vcm p1d p1d_b vdd vss pbp_tgate
+xs_cq_l2 cq_l out p2d p2d_b vdd vss pbp_tgate
+
+* reset across both integrating capacitors
+xs_rst_a a_vg va rst rst_b vdd vss pbp_tgate
+xs_rst_b b_vg out rst rst_b vdd vss pbp_tgate
+
+* estimated wire loads
+* Summing nodes are kept short beside their OTA, so 10 fF; OTA outputs run to the array and
+* the next stage, so 40 fF; switch-to-plate nets 15 fF.
+cw_a_vg a_vg vss 10f
+cw_b_vg b_vg vss 10f
+cw_va va vss 40f
+cw_out out vss 40f
+cw_cf_r cf_r vss 15f
+cw_cf_l cf_l vss 15f
+cw_b_r b_r vss 15f
+cw_cc_l cc_l vss 15f
+cw_ci_l ci_l vss 15f
+cw_cq_l cq_l vss 15f
+.ends pbp_biquad_core
+
+* first biquad, low pole
+.subckt pbp_biquad1 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
++ vbn vbcn vbp vbcp
+xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
++ a_vg va cf_r cf_l b_vg b_r cc_l ci_l cq_l pbp_biquad_core
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps1
+.ends pbp_biquad1
+
+* second biquad, high pole
+.subckt pbp_biquad2 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
++ vbn vbcn vbp vbcp
+xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
++ a_vg va cf_r cf_l b_vg b_r cc_l ci_l cq_l pbp_biquad_core
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps2
+.ends pbp_biquad2

@@ -1,0 +1,206 @@
+"""Bench figures against signals with known answers."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+
+
+def uneven_time(stop, points, seed=1):
+    # Use an uneven grid, as ngspice writes one.
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t * stop / t[-1]
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def clock(t, period=20e-6):
+    return np.where((t % period) < period / 2, VDD, 0.0)
+
+
+# gain
+
+def test_gain_half_amplitude_is_minus_6db():
+    t = uneven_time(4e-3, 40000)
+    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
+    vout = 0.9 + 0.05 * np.sin(2 * math.pi * 1360 * t + 1.0)
+    gain, a_in, a_out = measure.gain_db(t, vin, vout, 1360, 3)
+    assert gain == pytest.approx(-6.0206, abs=0.01)
+    assert a_in == pytest.approx(0.1, rel=1e-3)
+    assert a_out == pytest.approx(0.05, rel=1e-3)
+
+
+def test_gain_swapped_pins_change_sign():
+    t = uneven_time(4e-3, 40000)
+    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
+    vout = 0.9 + 0.2 * np.sin(2 * math.pi * 1360 * t)
+    assert measure.gain_db(t, vin, vout, 1360, 3)[0] == pytest.approx(6.0206, abs=0.01)
+    assert measure.gain_db(t, vout, vin, 1360, 3)[0] == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_gain_ignores_offset_and_other_tone():
+    t = uneven_time(4e-3, 40000)
+    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
+    vout = 0.5 + 0.1 * np.sin(2 * math.pi * 1360 * t) + 0.1 * np.sin(2 * math.pi * 2720 * t)
+    assert measure.gain_db(t, vin, vout, 1360, 3)[0] == pytest.approx(0.0, abs=0.01)
+
+
+def test_gain_window_longer_than_run_fails():
+    t = uneven_time(1e-3, 1000)
+    v = np.sin(2 * math.pi * 1360 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db(t, v, v, 1360, 3)
+
+
+# distortion
+
+def test_thd_one_percent_third_harmonic_is_minus_40db():
+    t = uneven_time(4e-3, 60000)
+    w = 2 * math.pi * 1360
+    vout = 0.9 + 0.3 * np.sin(w * t) + 0.003 * np.sin(3 * w * t)
+    assert measure.thd_db(t, vout, 1360, 3) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_two_harmonics_add_in_power():
+    t = uneven_time(4e-3, 60000)
+    w = 2 * math.pi * 1360
+    vout = 0.3 * np.sin(w * t) + 0.003 * np.sin(2 * w * t) + 0.003 * np.cos(5 * w * t)
+    assert measure.thd_db(t, vout, 1360, 3) == pytest.approx(-40.0 + 10 * math.log10(2), abs=0.1)
+
+
+# wake-up
+
+def bias_case(tau_first, tau_second):
+    t = uneven_time(400e-6, 20000)
+    t_en = 50e-6
+    en = np.where(t > t_en, VDD, 0.0)
+    after = np.clip(t - t_en, 0, None)
+    rising = 0.5 * (1 - np.exp(-after / tau_first))
+    falling = VDD - 0.6 * (1 - np.exp(-after / tau_second))
+    return t, en, {"vbn": rising, "vbp": falling}
+
+
+def test_bias_settle_is_tau_ln50_and_takes_the_worst_in_both_orders():
+    t, en, nodes = bias_case(10e-6, 20e-6)
+    worst, each = measure.bias_settle_us(t, en, nodes, VDD)
+    assert each["vbn"] == pytest.approx(10 * math.log(50), rel=0.02)
+    assert each["vbp"] == pytest.approx(20 * math.log(50), rel=0.02)
+    assert worst == pytest.approx(20 * math.log(50), rel=0.02)
+    t, en, nodes = bias_case(20e-6, 10e-6)
+    worst, _ = measure.bias_settle_us(t, en, nodes, VDD)
+    assert worst == pytest.approx(20 * math.log(50), rel=0.02)
+
+
+def test_bias_settle_needs_a_rising_enable():
+    t, en, nodes = bias_case(10e-6, 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_settle_us(t, VDD - en, nodes, VDD)
+
+
+def output_case(tau, step, stop=7e-3):
+    t = uneven_time(stop, 200000)
+    t_en = 53e-6
+    en = np.where(t > t_en, VDD, 0.0)
+    release = t_en + 0.25e-3
+    ringing = step * np.exp(-np.clip(t - release, 0, None) / tau) * np.cos(2 * math.pi * 1360 * t)
+    vout = np.where(t > release, 0.9 + ringing, 0.0)
+    return t, en, clock(t), vout, t_en, release
+
+
+def test_output_settle_of_a_decaying_ring():
+    tau, step = 1.0e-3, 0.05
+    t, en, clk, vout, t_en, release = output_case(tau, step)
+    settle, quiescent = measure.out_settle_ms(t, en, clk, vout, VDD)
+    # The envelope meets 10 mV at release + tau ln(5); the last sample outside it lies within
+    # one ring period before that.
+    expected = (release - t_en + tau * math.log(step / 0.010)) * 1e3
+    assert expected - 0.75 < settle <= expected + 0.02
+    assert quiescent == pytest.approx(0.9, abs=0.002)
+
+
+def test_output_settle_slower_ring_takes_longer():
+    fast = measure.out_settle_ms(*output_case(0.5e-3, 0.05)[:4], VDD)[0]
+    slow = measure.out_settle_ms(*output_case(1.0e-3, 0.05)[:4], VDD)[0]
+    assert slow > fast + 0.5
+
+
+def test_output_settle_too_short_a_run_fails():
+    t, en, clk, vout, _, _ = output_case(1.5e-3, 0.05, stop=4e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.out_settle_ms(t, en, clk, vout, VDD)
+
+
+# supply current
+
+def test_supply_average_over_whole_periods():
+    t = uneven_time(1e-3, 100000)
+    # 5 uA drawn plus a 20 uA spike in the first tenth of every period: mean 7 uA
+    drawn = 5e-6 + np.where((t % 20e-6) < 2e-6, 20e-6, 0.0)
+    current = -drawn
+    average = -measure.supply_average(t, clock(t), current, VDD, 20, 0.1e-3)
+    assert average == pytest.approx(7e-6, rel=0.01)
+
+
+def test_supply_average_needs_enough_periods():
+    t = uneven_time(0.1e-3, 10000)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_average(t, clock(t), -np.ones_like(t), VDD, 10, 0.0)
+
+
+# files
+
+def test_load_round_trip(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, {"time": [0.0, 1e-6, 2e-6], "v(out)": [0.1, 0.2, 0.3]})
+    data = measure.load(str(path), ["v(out)"])
+    assert list(data["v(out)"]) == [0.1, 0.2, 0.3]
+
+
+@pytest.mark.parametrize("name", ["garbled_wave.txt", "short_row_wave.txt", "no_header_wave.txt"])
+def test_load_garbled_file_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.load(os.path.join(CASES, name), ["v(out)"])
+
+
+def test_load_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(tmp_path / "absent.txt"), ["v(out)"])
+
+
+def test_load_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, {"time": [0.0, 1e-6], "v(in)": [0.1, 0.2]})
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(path), ["v(out)"])
+
+
+def test_command_line_fails_on_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["gain", "gain.txt"]) == 1
+
+
+def test_command_line_prints_gain(tmp_path, monkeypatch, capsys):
+    t = uneven_time(4e-3, 40000)
+    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
+    vout = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
+    write_wave(tmp_path / "gain.txt", {"time": t, "v(in)": vin, "v(out)": vout})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["gain", "gain.txt"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["gain_db"]) == pytest.approx(0.0, abs=0.01)
+    assert float(lines["in_peak_mv"]) == pytest.approx(100.0, rel=1e-3)
