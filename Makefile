@@ -45,7 +45,7 @@ corners: build
 
 # gain over fixed-seed mismatch samples, recorded in doc/mismatch.md
 mismatch: build
-	$(PYTHON) scripts/run_mismatch.py --config $(CONFIG) --samples 8 --out doc/mismatch.md
+	$(PYTHON) scripts/run_corners.py --config $(CONFIG) --benches gain --samples 8 --out doc/mismatch.md
 
 # unit tests, then every configuration whole
 test: build pytest signoff

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Input-referred noise estimate of potbandpass at one corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from capplan import capfile, noise  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CAPS = os.path.join(ROOT, "cells", "pbp_caps.spice")
+OTA_DECK = os.path.join(ROOT, "benches", "ota_noise.cir")
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+# terminal driven for each capacitor, with every other port of the array grounded
+DRIVEN = {"CA": "a_vg", "CB": "b_vg", "CF": "cf_r", "CC": "cc_l", "CI": "ci_l", "CQ": "cq_l"}
+
+
+class NoiseBenchError(Exception):
+    pass
+
+
+# capacitor measurement
+
+def capacitor_deck(header, netlist):
+    """An AC deck that measures every capacitor of both arrays at the corner, at 1 kHz."""
+    lines = ["potbandpass capacitors at the corner", f".include {header}", f".include {netlist}"]
+    names = []
+    for biquad in capfile.BIQUADS:
+        for cap, terminal in DRIVEN.items():
+            ports = [f"n_{biquad}_{cap}" if port == terminal else "0" for port in capfile.PORTS]
+            lines.append(f"x_{biquad}_{cap} {' '.join(ports)} pbp_caps{biquad}")
+            lines.append(f"v_{biquad}_{cap} n_{biquad}_{cap} 0 dc 0 ac 1")
+            names.append((biquad, cap))
+    lines += [".control", "ac lin 1 1k 1k"]
+    for biquad, cap in names:
+        lines.append(f"let c_{biquad}_{cap} = abs(imag(i(v_{biquad}_{cap}))) / (2 * pi * 1e3)")
+        lines.append(f"print c_{biquad}_{cap}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_capacitances(text):
+    """Capacitances {biquad: {cap: F}} from the printed c_<biquad>_<cap> lines of the AC run."""
+    found = {}
+    for match in re.finditer(r"^c_(\d)_(c[a-z]) = ([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE):
+        found[(int(match.group(1)), match.group(2).upper())] = float(match.group(3))
+    capacitors = {}
+    for biquad in capfile.BIQUADS:
+        capacitors[biquad] = {}
+        for cap in DRIVEN:
+            if (biquad, cap) not in found:
+                raise NoiseBenchError(f"no measured capacitance for {cap} of biquad {biquad}")
+            value = found[(biquad, cap)]
+            if not 1e-15 < value < 1e-9:
+                raise NoiseBenchError(f"{cap} of biquad {biquad} measures {value:g} F")
+            capacitors[biquad][cap] = value
+    return capacitors
+
+
+# OTA noise
+
+def read_density(path):
+    """OTA input noise (frequency, V^2/Hz) from a wrdata file of V/rtHz."""
+    if not os.path.isfile(path):
+        raise NoiseBenchError(f"{path}: the OTA noise run wrote no file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or not re.match(r"[-+0-9.]", fields[0]):
+                continue
+            try:
+                rows.append((float(fields[0]), float(fields[1])))
+            except (ValueError, IndexError):
+                raise NoiseBenchError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise NoiseBenchError(f"{path}: fewer than two noise points")
+    data = np.array(rows)
+    if np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise NoiseBenchError(f"{path}: noise density must be positive on rising frequencies")
+    if data[0, 0] > 1200 or data[-1, 0] < 1540:
+        raise NoiseBenchError(f"{path}: noise covers {data[0, 0]:g} to {data[-1, 0]:g} Hz, "
+                              "not the 1.2 to 1.54 kHz band")
+    return data[:, 0], data[:, 1] ** 2
+
+
+# estimate
+
+def estimate(capacitors, temperature_c, frequency, density):
+    """Crossing-point measure and OTA noise, power-summed, input-referred in V rms."""
+    ktc = noise.ktc_noise(capacitors, temperature_c)
+
+    def ota(f_hz):
+        return np.interp(f_hz, frequency, density)
+
+    amplifiers = noise.ota_noise(capacitors, ota)
+    total = math.sqrt(ktc.mean_square + amplifiers.mean_square) / ktc.centre_gain
+    return total, ktc.input_referred, amplifiers.input_referred
+
+
+def run_ngspice(deck, folder, name):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.MULTILINE | re.IGNORECASE):
+        raise NoiseBenchError(f"ngspice failed on {name}.sp, see {name}.log")
+    return log
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        print(f"noise: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 1
+
+    try:
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+
+        # measure the arrays at the corner
+        print("noise: measuring the capacitor arrays", flush=True)
+        capacitors = read_capacitances(run_ngspice(capacitor_deck(header, netlist), folder, "caps"))
+        planned = capfile.read_capacitors(CAPS).capacitors("nom")
+        ratio = capacitors[1]["CB"] / planned[1]["CB"]
+        print(f"cap_scale = {ratio:.4f}")
+
+        # OTA input noise at the corner
+        print("noise: running .noise on one OTA", flush=True)
+        with open(OTA_DECK) as handle:
+            body = handle.read()
+        deck = f"potbandpass OTA noise\n.include {header}\n.include {netlist}\n{body}"
+        run_ngspice(deck, folder, "ota_noise")
+        frequency, density = read_density(os.path.join(folder, "ota_noise.txt"))
+        print(f"ota_density_nv = {math.sqrt(np.interp(1360, frequency, density)) * 1e9:.2f}")
+
+        total, ktc, amplifiers = estimate(capacitors, temperature, frequency, density)
+    except (NoiseBenchError, capfile.CapacitorFileError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+
+    print("noise: an estimate, the crossing-point kT/C measure power-summed with the OTAs' "
+          ".noise density, because ngspice has no periodic noise analysis", flush=True)
+    print(f"noise_ktc_uv = {ktc * 1e6:.2f}")
+    print(f"noise_ota_uv = {amplifiers * 1e6:.2f}")
+    print(f"noise_uv = {total * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+"""Noise bench: capacitor readings, OTA density and the power sum."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import noise as bench  # noqa: E402
+from capplan import capfile  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def printed(values):
+    return "\n".join(f"c_{b}_{c.lower()} = {v:.6e}" for (b, c), v in values.items())
+
+
+def all_caps(scale=1.0):
+    values = {}
+    for biquad in (1, 2):
+        for index, cap in enumerate(bench.DRIVEN):
+            values[(biquad, cap)] = scale * (1 + index + 10 * biquad) * 1e-13
+    return values
+
+
+def test_capacitances_read_back_per_biquad_and_name():
+    values = all_caps()
+    caps = bench.read_capacitances("Circuit: x\n" + printed(values) + "\nDone\n")
+    assert caps[1]["CQ"] == pytest.approx(values[(1, "CQ")], rel=1e-6, abs=0)
+    assert caps[2]["CA"] == pytest.approx(values[(2, "CA")], rel=1e-6, abs=0)
+    assert caps[1]["CA"] != caps[2]["CA"]
+
+
+def test_missing_capacitance_fails():
+    values = all_caps()
+    del values[(2, "CI")]
+    with pytest.raises(bench.NoiseBenchError, match="CI of biquad 2"):
+        bench.read_capacitances(printed(values))
+
+
+def test_absurd_capacitance_fails():
+    values = all_caps()
+    values[(1, "CB")] = 3.0
+    with pytest.raises(bench.NoiseBenchError):
+        bench.read_capacitances(printed(values))
+
+
+def test_deck_drives_each_capacitor_alone():
+    deck = bench.capacitor_deck("header.spice", "cells.spice")
+    assert deck.count("ac 1") == 12
+    line = next(text for text in deck.splitlines() if text.startswith("x_1_CQ "))
+    ports = line.split()[1:-1]
+    assert ports[capfile.PORTS.index("cq_l")] == "n_1_CQ"
+    assert ports.count("0") == len(capfile.PORTS) - 1
+
+
+def test_density_is_squared_and_band_checked(tmp_path):
+    path = tmp_path / "ota_noise.txt"
+    f = np.linspace(1000, 2000, 11)
+    path.write_text("\n".join(f"{x:.6e} {1e-7:.6e}" for x in f))
+    frequency, density = bench.read_density(str(path))
+    assert density[0] == pytest.approx(1e-14, rel=1e-9, abs=0)
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("\n".join(f"{x:.6e} 1e-7" for x in np.linspace(1300, 2000, 5)))
+    with pytest.raises(bench.NoiseBenchError):
+        bench.read_density(str(narrow))
+
+
+def test_garbled_density_fails():
+    with pytest.raises(bench.NoiseBenchError):
+        bench.read_density(os.path.join(CASES, "garbled_ota_noise.txt"))
+    with pytest.raises(bench.NoiseBenchError):
+        bench.read_density(os.path.join(CASES, "absent_ota_noise.txt"))
+
+
+def test_estimate_is_the_power_sum():
+    caps = capfile.read_capacitors(os.path.join(ROOT, "cells", "pbp_caps.spice")).capacitors("nom")
+    f = np.linspace(1000, 2000, 11)
+    quiet = bench.estimate(caps, 27, f, np.full_like(f, 1e-30))
+    loud = bench.estimate(caps, 27, f, np.full_like(f, (100e-9) ** 2))
+    louder = bench.estimate(caps, 27, f, np.full_like(f, (200e-9) ** 2))
+    total, ktc, ota = loud
+    assert quiet[0] == pytest.approx(quiet[1], rel=1e-6)
+    assert total == pytest.approx(math.hypot(ktc, ota), rel=1e-9)
+    # the OTA part scales with its density
+    assert louder[2] == pytest.approx(2 * ota, rel=1e-6)
+    # kT/C part rises with the square root of absolute temperature
+    hot = bench.estimate(caps, 70, f, np.full_like(f, 1e-30))
+    assert hot[1] / quiet[1] == pytest.approx(math.sqrt(343.15 / 300.15), rel=1e-6)
