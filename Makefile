@@ -28,8 +28,8 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # control logic synthesised to kit cells
 ctrl: $(CTRL)
 
-$(CTRL): rtl/pbp_ctrl.sv scripts/synth_ctrl.sh scripts/verilog_to_spice.py
-	bash scripts/synth_ctrl.sh
+$(CTRL): rtl/pbp_ctrl.sv scripts/synth_ctrl.py scripts/verilog_to_spice.py
+	$(PYTHON) scripts/synth_ctrl.py
 
 # capacitor plan, written into the committed include
 capplan:
