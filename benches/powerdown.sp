@@ -58,7 +58,7 @@ xctrl_alone clk_ctrl 0 c_pd c_rst c_rst_b c_clk_en c_clk_gated vdd_ctrl 0 pbp_ct
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 0.5m
+tran 1u 0.55m
 wrdata powerdown.txt v(clk) i(vdd) i(vdd_ota) i(vdd_bias) i(vdd_clkgen) i(vdd_ctrl)
 .endc
 .end

@@ -55,7 +55,7 @@ Each output has its own inverter, nfet 0.84/0.15 with pfet_01v8_hvt 1.68/0.15. A
 
 Non-overlap is counted between the last phase of one side to switch off and the first phase of the other side to switch on. A true phase counts as off below 10% of vdd and an inverse as off above 90%, and either counts as on from the same levels, so the figure is conservative. The deck takes the smallest value over five periods after reset and exits non-zero if any measurement fails.
 
-The deck sets `.options reltol=1e-4 chgtol=1e-17`. With the default chgtol of 10 fC, which is larger than the gate charge of a small kit cell, ngspice takes time steps of several nanoseconds across a clock edge and the flip-flops pass data on both edges. Every deck that simulates pbp_ctrl needs the same options.
+The deck sets `.options reltol=1e-4 chgtol=1e-17` with a 20 ns maximum step. With the default chgtol of 10 fC, which is larger than the gate charge of a small kit cell, ngspice takes time steps of several nanoseconds across a clock edge and the flip-flops pass data on both edges. Those settings are too slow for a 10 ms whole-filter run, so the whole-filter decks use gear integration and give each clock edge in 1 ns points instead (see doc/failures.md).
 
 ## Results
 
