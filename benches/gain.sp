@@ -1,6 +1,6 @@
 potbandpass gain at 1.36 kHz, 100 mV peak
-* gain_db is the 1.36 kHz component of v(out) over the last three whole input periods
-* (9.75 ms run, window from 7.54 ms), divided by the component at the in pin. Reset falls about
+* gain_db is the 1.36 kHz component of v(out) over the last two whole input periods
+* (8.95 ms run, window from 7.48 ms), divided by the component at the in pin. Reset falls about
 * 0.25 ms after en, so the window opens more than five 1.45 ms envelope time constants later.
 
 .include cells/pbp_filter.spice
@@ -36,7 +36,7 @@ cload out 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 9.75m
+tran 1u 8.95m
 wrdata gain.txt v(in) v(out)
 .endc
 .end

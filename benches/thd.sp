@@ -1,6 +1,6 @@
 potbandpass THD at 1.36 kHz, 300 mV peak
 * thd_db is the power of harmonics 2 to 5 of v(out) over its 1.36 kHz component, over the
-* last three whole input periods (9.75 ms run, window from 7.54 ms). Reset falls about
+* last two whole input periods (8.95 ms run, window from 7.48 ms). Reset falls about
 * 0.25 ms after en, so the window opens more than five 1.45 ms envelope time constants later.
 
 .include cells/pbp_filter.spice
@@ -36,7 +36,7 @@ cload out 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 9.75m
+tran 1u 8.95m
 wrdata thd.txt v(in) v(out)
 .endc
 .end

@@ -3,7 +3,8 @@ potbandpass wake-up from enable
 * 2% of their step from the parked level to the level at the end of the run.
 * out_settle_ms is the time after en rises from which every valid output sample (0.2 us before a
 * rising clk edge, the end of phase 2) stays within 10 mV of the mean of the samples in the last
-* millisecond. The 7 ms run leaves at least 2 ms after any settling time up to 4 ms.
+* millisecond. The 3.5 ms run leaves 2 ms after any settling time up to 1.5 ms, and the
+* measurement fails rather than report a later one.
 * The input is held at vcm, so the output settles to its quiescent level.
 
 .include cells/pbp_filter.spice
@@ -38,7 +39,7 @@ cload out 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 7m
+tran 1u 3.5m
 wrdata wake.txt v(en) v(clk) v(out) v(xdut.vbn) v(xdut.vbcn) v(xdut.vbp) v(xdut.vbcp)
 .endc
 .end

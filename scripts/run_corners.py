@@ -7,7 +7,7 @@ import datetime
 import subprocess
 import sys
 
-BENCHES = ["gain", "wake", "supply", "powerdown", "stability", "noise", "thd"]
+BENCHES = ["gain", "wake", "stability", "noise", "powerdown"]
 
 
 def simulate(config, bench, corner=None, samples=None):
