@@ -40,17 +40,28 @@ Approximate Noise Computation for General Integrator-Based SC Filters", section 
 
 Every figure below comes from the schematic (xschem leaf netlists with junction areas, estimated
 wire loads and the transistor-level kit cells of the synthesised control logic), simulated in
-ngspice 45 by `signoff sim signoff/potbandpass.toml BENCH --corner CORNER`. No figure comes from
+ngspice 45 by the sign-off run of `.ci/run` on a clean clone (`signoff run
+signoff/potbandpass.toml`, 2026-12-24), whose verdict was SIGNOFF OPEN. No figure comes from
 an extracted layout or from a model yet. Noise is an estimate from .noise combined with the
 crossing-point kT/C measure, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| Gain at 1.36 kHz, 100 mV peak (dB) | -1 to +1 | -0.14 | +0.01 | -3.48, missed | gain |
+| Gain over 8 mismatch samples at tt (dB) | -1 to +1 | 6 of 8 within -0.39 to +0.21, samples 3 and 6 at -1.63 and -3.15, missed | | | gain |
+| Input-referred noise, 1.2 to 1.54 kHz (uV rms, estimate) | at most 60 | 47.2 | 41.8 | 54.6 | noise |
+| Active supply current (uA) | at most 12 | 9.04 | | | supply |
+| Power-down current (nA) | at most 100 | | | 1.66 | powerdown |
+| Bias nodes within 2% after en (us) | at most 200 | 9.9 | 9.9 | 9.8 | wake |
+| Output within 10 mV after en (ms) | at most 4 | 0.027 | 0.027 | 0.027 | wake |
+| Worst OTA phase margin (deg) | at least 60 | 71.9 | 73.2 | 71.4 | stability |
+| THD at 300 mV peak (dB, stretch) | at most -55 | -40.6, missed | | | thd |
+| Rejection at 600 Hz and 3 kHz, model agreement | | not built | | | |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). The records of the corner and mismatch runs, failures included, are
-in doc/corners.md and doc/mismatch.md. Items that are not met or not built yet are listed in
+in doc/corners.md and doc/mismatch.md. Two mismatch samples miss because the filter restarts during
+the run, as doc/failures.md describes. The miss at ff_hot has not been analysed yet. Items that are not met or not built yet are listed in
 signoff/pending, which CI prints.
 
 ## Getting started

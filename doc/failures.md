@@ -14,6 +14,18 @@ trapezoidal rule those nodes ring. The flip-flops behave with reltol=1e-4, chgto
 1 ns points, so that a time point falls on each. The edges seen by the filter are unchanged. With
 either measure alone the counter still miscounted in a 300 us run of pbp_ctrl and pbp_clkgen.
 
+## Filter restarts in some runs (open)
+
+Two of the eight mismatch samples at tt, and the nominal run at ff_hot, read between -1.6 and
+-5.8 dB at 1.36 kHz where the others read within 0.4 dB of 0 dB. In sample 3 the output
+amplitude collapses at 3.7 ms and again at 8.1 ms. A rerun of that sample with the control
+signals saved showed the rst flip-flop of pbp_ctrl setting itself at 3.98 ms while en was high,
+and p2 pulsing again at some rising clk edges, so the integrators were shorted and the filter
+restarted. The cause is not yet known. It can be the same numerical weakness as the wrong-edge
+clocking above, which gear integration and pointwise edges reduced but may not remove, or a race
+in pbp_clkgen that mismatch exposes. The ff_hot run has not been looked at yet. The gain and
+gain_mismatch rows stand in signoff/pending until this is settled.
+
 ## Unstable biquad in a stand-in run
 
 A first check of the biquad netlist, with behavioural stand-ins for the OTA, switches and clock
