@@ -1,45 +1,25 @@
 potbandpass OTA loop stability
 * Each loop is broken at the OTA's inverting input by a series voltage probe and a shunt current
 * probe (Tian's double injection), which stays exact although the summing node is loaded on both
-* sides. Every loop has its own copy of the biquad core with static phases, so that one probe is
-* active in each copy. A 1 GH inductor across each integrating capacitor sets the DC level at vcm
-* and is open from 100 Hz on.
+* sides. Every loop has its own copy of the filter's biquad core (pbp_biquad_core, whose OTA
+* inverting inputs are ports) with static phases, so that one probe is active in each copy.
+* Both biquads carry the estimated wire loads of the schematic, biquad 1 included. A 1 GH
+* inductor across each integrating capacitor sets the DC level at vcm and is open from 100 Hz on.
 
 * supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 
-* biquad core with its own bias, loop probes brought out at a_vg/a_in and b_vg/b_in
+.include cells/pbp_biquad.spice
+
+* biquad core of the filter with its own bias, loop probes between a_vg/a_inn and b_vg/b_inn
 .subckt stab_core vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b
-+ a_vg a_in b_vg b_in va cf_r cf_l b_r cc_l ci_l cq_l
++ a_vg a_inn b_vg b_inn va cf_r cf_l b_r cc_l ci_l cq_l
 iref vdd iref 100n
 xbias vdd vss iref vss vbn vbcn vbp vbcp pbp_bias
-xota_a vdd vss vcm a_in va vbn vbcn vbp vbcp vss pbp_ota
-xota_b vdd vss vcm b_in out vbn vbcn vbp vbcp vss pbp_ota
-xs_cf_l1 cf_l out p1d p1d_b vdd vss pbp_tgate
-xs_cf_l2 cf_l vcm p2d p2d_b vdd vss pbp_tgate
-xs_cf_r1 cf_r a_vg p1 p1_b vdd vss pbp_tgate
-xs_cf_r2 cf_r vcm p2 p2_b vdd vss pbp_tgate
-xs_b_r1 b_r vcm p1 p1_b vdd vss pbp_tgate
-xs_b_r2 b_r b_vg p2 p2_b vdd vss pbp_tgate
-xs_cc_l1 cc_l va p1d p1d_b vdd vss pbp_tgate
-xs_cc_l2 cc_l vcm p2d p2d_b vdd vss pbp_tgate
-xs_ci_l1 ci_l in p1d p1d_b vdd vss pbp_tgate
-xs_ci_l2 ci_l vcm p2d p2d_b vdd vss pbp_tgate
-xs_cq_l1 cq_l vcm p1d p1d_b vdd vss pbp_tgate
-xs_cq_l2 cq_l out p2d p2d_b vdd vss pbp_tgate
-xs_rst_a a_vg va rst rst_b vdd vss pbp_tgate
-xs_rst_b b_vg out rst rst_b vdd vss pbp_tgate
-cw_a_vg a_vg vss 10f
-cw_b_vg b_vg vss 10f
-cw_va va vss 40f
-cw_out out vss 40f
-cw_cf_r cf_r vss 15f
-cw_cf_l cf_l vss 15f
-cw_b_r b_r vss 15f
-cw_cc_l cc_l vss 15f
-cw_ci_l ci_l vss 15f
-cw_cq_l cq_l vss 15f
+xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b vss vbn vbcn vbp vbcp
++ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l pbp_biquad_core
+xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_biquad_wires
 ldc_a a_vg va 1e9
 ldc_b b_vg out 1e9
 .ends stab_core

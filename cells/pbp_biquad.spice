@@ -3,12 +3,14 @@
 * Fleischer-Laker biquad core
 * Integrator A transfers in p1, integrator B in p2. Summing-side switches open on p1/p2,
 * signal-side switches on the later-falling p1d/p2d (bottom-plate sampling).
+* a_inn and b_inn are the OTAs' inverting inputs. The biquads tie them to the summing nodes
+* a_vg and b_vg, and the stability bench opens them for its loop probes.
 .subckt pbp_biquad_core vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
-+ vbn vbcn vbp vbcp a_vg va cf_r cf_l b_vg b_r cc_l ci_l cq_l
++ vbn vbcn vbp vbcp a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l
 
 * OTAs
-xota_a vdd vss vcm a_vg va vbn vbcn vbp vbcp pd pbp_ota
-xota_b vdd vss vcm b_vg out vbn vbcn vbp vbcp pd pbp_ota
+xota_a vdd vss vcm a_inn va vbn vbcn vbp vbcp pd pbp_ota
+xota_b vdd vss vcm b_inn out vbn vbcn vbp vbcp pd pbp_ota
 
 * CF, inverting non-delayed into A
 xs_cf_l1 cf_l out p1d p1d_b vdd vss pbp_tgate
@@ -35,10 +37,31 @@ xs_cq_l2 cq_l out p2d p2d_b vdd vss pbp_tgate
 * reset across both integrating capacitors
 xs_rst_a a_vg va rst rst_b vdd vss pbp_tgate
 xs_rst_b b_vg out rst rst_b vdd vss pbp_tgate
+.ends pbp_biquad_core
 
-* estimated wire loads
-* Summing nodes are kept short beside their OTA, so 10 fF; OTA outputs run to the array and
-* the next stage, so 40 fF; switch-to-plate nets 15 fF.
+* first biquad, low pole
+* This is the schematic that the layout of biquad 1 is compared with, so it holds no wire load.
+* Its wiring comes from the extracted layout.
+.subckt pbp_biquad1 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
++ vbn vbcn vbp vbcp
+xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
++ a_vg a_vg va cf_r cf_l b_vg b_vg b_r cc_l ci_l cq_l pbp_biquad_core
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps1
+.ends pbp_biquad1
+
+* second biquad, high pole
+.subckt pbp_biquad2 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
++ vbn vbcn vbp vbcp
+xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
++ a_vg a_vg va cf_r cf_l b_vg b_vg b_r cc_l ci_l cq_l pbp_biquad_core
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps2
+xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_biquad_wires
+.ends pbp_biquad2
+
+* estimated wire loads of a biquad drawn as schematic
+* Summing nodes are kept short beside their OTA, so 10 fF. OTA outputs run to the array and
+* the next stage, so 40 fF. Switch-to-plate nets are 15 fF.
+.subckt pbp_biquad_wires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l
 cw_a_vg a_vg vss 10f
 cw_b_vg b_vg vss 10f
 cw_va va vss 40f
@@ -49,20 +72,4 @@ cw_b_r b_r vss 15f
 cw_cc_l cc_l vss 15f
 cw_ci_l ci_l vss 15f
 cw_cq_l cq_l vss 15f
-.ends pbp_biquad_core
-
-* first biquad, low pole
-.subckt pbp_biquad1 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
-+ vbn vbcn vbp vbcp
-xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
-+ a_vg va cf_r cf_l b_vg b_r cc_l ci_l cq_l pbp_biquad_core
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps1
-.ends pbp_biquad1
-
-* second biquad, high pole
-.subckt pbp_biquad2 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
-+ vbn vbcn vbp vbcp
-xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
-+ a_vg va cf_r cf_l b_vg b_r cc_l ci_l cq_l pbp_biquad_core
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps2
-.ends pbp_biquad2
+.ends pbp_biquad_wires
