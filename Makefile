@@ -4,17 +4,19 @@ PYTHON ?= python3
 TOTAL ?= 40p
 CONFIG := signoff/potbandpass.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES := pbp_ota pbp_tgate pbp_clkgen pbp_bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CTRL := build/ctrl/pbp_ctrl.spice
+COSIM := build/ctrl/pbp_ctrl_cosim.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists ctrl capplan typ corners mismatch test pytest signoff clean
+.PHONY: all build netlists ctrl cosim layout capplan typ corners crossings mismatch test pytest signoff clean
 
 all: build
 
-build: netlists ctrl
+build: netlists ctrl cosim layout
 
 # leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -31,6 +33,20 @@ ctrl: $(CTRL)
 $(CTRL): rtl/pbp_ctrl.sv scripts/synth_ctrl.py scripts/verilog_to_spice.py
 	$(PYTHON) scripts/synth_ctrl.py
 
+# the synthesised netlist in Icarus for whole-filter transients
+cosim: $(COSIM)
+
+$(COSIM): $(CTRL) scripts/ctrl_cosim.py scripts/liberty.py
+	$(PYTHON) scripts/ctrl_cosim.py
+
+# biquad 1 drawn in Magic, into build/layout
+layout: build/layout/pbp_biquad1.gds
+
+build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || true
+	@grep -q "^pbp_biquad1 written" build/layout.log && test -s $@ || { tail -20 build/layout.log; echo "Magic did not finish the layout (build/layout.log)"; exit 1; }
+
 # capacitor plan, written into the committed include
 capplan:
 	$(PYTHON) -m capplan --total $(TOTAL) --write cells/pbp_caps.spice
@@ -42,6 +58,11 @@ typ: build
 # the same benches at the slow and fast corners, recorded in doc/corners.md
 corners: build
 	$(PYTHON) scripts/run_corners.py --config $(CONFIG) --out doc/corners.md
+
+# block benches at the cross corners, then the whole filter at the worst of them,
+# recorded in the cross-corner section of doc/corners.md (outside CI)
+crossings: build
+	$(PYTHON) scripts/run_crossings.py --config $(CONFIG) --out doc/corners.md
 
 # gain over fixed-seed mismatch samples, recorded in doc/mismatch.md
 mismatch: build

@@ -13,6 +13,15 @@ class MeasureError(Exception):
     pass
 
 
+# The ideal response, released 0.2 to 0.3 ms into an 8.95 ms run, still moves by about 0.01 dB
+# between its last two periods, and a restart moves it by decibels.
+SETTLE_DB = 0.1
+
+# Gain and distortion are taken from the valid output samples, because the last integrator's
+# output is defined only at the end of phase 2. Between those instants it dips while it charges
+# the next capacitor, so a Fourier integral of the whole waveform read 0.17 dB lower at tt.
+
+
 # waveform files
 
 def load(path, columns):
@@ -60,16 +69,6 @@ def window(t, v, start, stop):
     return tw, vw
 
 
-def component(t, v, freq, start, periods):
-    """Complex amplitude of v at freq over whole periods from start (trapezoidal integration)."""
-    if periods < 1 or int(periods) != periods:
-        raise MeasureError(f"periods must be a whole number, got {periods}")
-    stop = start + periods / freq
-    tw, vw = window(t, v, start, stop)
-    phase = np.exp(-2j * math.pi * freq * tw)
-    return 2.0 / (stop - start) * np.trapezoid(vw * phase, tw)
-
-
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level, rising or falling, by linear interpolation."""
     above = v > level
@@ -111,29 +110,87 @@ def mean_over(t, signal, start, stop):
     return np.trapezoid(sw, tw) / (stop - start)
 
 
+def released_once(t, rst, vdd):
+    """Time at which rst falls, after checking that it falls once and never rises again."""
+    falls = crossings(t, rst, vdd / 2, False)
+    if len(falls) == 0:
+        raise MeasureError("rst never falls: the filter was not released")
+    rises = crossings(t, rst, vdd / 2, True)
+    again = rises[rises > falls[0]]
+    if len(again):
+        raise MeasureError(f"rst rises again at {again[0] * 1e3:.4f} ms after its release at "
+                           f"{falls[0] * 1e3:.4f} ms: the filter restarted, so no figure of this run counts")
+    return falls[0]
+
+
+def valid_times(t, clk, vdd, guard):
+    """Instants at which the output is valid, a guard time before each rising clk edge."""
+    times = crossings(t, clk, vdd / 2, True) - guard
+    return times[(times > t[0]) & (times <= t[-1])]
+
+
+def tone_fit(times, samples, freq, harmonics=1):
+    """Amplitudes of freq and its harmonics in a sampled sequence, by least squares with an offset."""
+    if len(times) < 4 * harmonics + 2:
+        raise MeasureError(f"{len(times)} samples are too few to fit {harmonics} harmonics")
+    columns = [np.ones_like(times)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(2 * math.pi * n * freq * times), np.sin(2 * math.pi * n * freq * times)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    return [math.hypot(coefficients[2 * n - 1], coefficients[2 * n]) for n in range(1, harmonics + 1)]
+
+
+def last_periods(t, clk, vdd, freq, periods, guard, skip=0):
+    """Valid instants in the given number of whole input periods, ending skip periods before the run."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError(f"periods must be a whole number, got {periods}")
+    stop = t[-1] - skip / freq
+    start = stop - periods / freq
+    if start < t[0]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run {t[0]:g} to {t[-1]:g} s")
+    times = valid_times(t, clk, vdd, guard)
+    return times[(times > start) & (times <= stop)]
+
+
+def settled_change_db(t, clk, v, vdd, freq, limit_db, guard=0.2e-6):
+    """Change of the component at freq from the second last to the last whole period of the run."""
+    amplitudes = []
+    for skip in (1, 0):
+        times = last_periods(t, clk, vdd, freq, 1, guard, skip)
+        amplitudes.append(tone_fit(times, np.interp(times, t, v), freq)[0])
+    if min(amplitudes) <= 0:
+        raise MeasureError("no component at the measurement frequency in the last two periods")
+    change = 20 * math.log10(amplitudes[1] / amplitudes[0])
+    if abs(change) > limit_db:
+        raise MeasureError(f"the {freq:g} Hz component moves by {change:+.4f} dB between the last two "
+                           f"periods (at most {limit_db:g} dB): the output has not settled")
+    return change
+
+
 # figures
 
-def gain_db(t, vin, vout, freq, periods):
-    """Gain at freq from the last whole input periods of the run."""
-    start = t[-1] - periods / freq
-    a_in = abs(component(t, vin, freq, start, periods))
-    a_out = abs(component(t, vout, freq, start, periods))
+def gain_db(t, clk, vin, vout, vdd, freq, periods, guard=0.2e-6, harmonics=5):
+    """Gain at freq from the valid output samples of the last whole input periods of the run."""
+    # Fit the harmonics as well, because over a window of samples they are not exactly orthogonal
+    # to the fundamental.
+    times = last_periods(t, clk, vdd, freq, periods, guard)
+    a_in = tone_fit(times, np.interp(times, t, vin), freq, harmonics)[0]
+    a_out = tone_fit(times, np.interp(times, t, vout), freq, harmonics)[0]
     if a_in <= 0:
         raise MeasureError("no input component at the measurement frequency")
     return 20 * math.log10(a_out / a_in), a_in, a_out
 
 
-def thd_db(t, vout, freq, periods, harmonics=5):
-    """Total harmonic distortion from the 2nd to the given harmonic, over the last whole periods."""
-    start = t[-1] - periods / freq
-    fundamental = abs(component(t, vout, freq, start, periods))
-    if fundamental <= 0:
+def thd_db(t, clk, vout, vdd, freq, periods, harmonics=5, guard=0.2e-6):
+    """Distortion from the 2nd to the given harmonic in the valid output samples of the last periods."""
+    times = last_periods(t, clk, vdd, freq, periods, guard)
+    amplitudes = tone_fit(times, np.interp(times, t, vout), freq, harmonics)
+    if amplitudes[0] <= 0:
         raise MeasureError("no fundamental in the output")
-    power = sum(abs(component(t, vout, n * freq, start, n * periods)) ** 2
-                for n in range(2, harmonics + 1))
+    power = sum(a ** 2 for a in amplitudes[1:])
     if power <= 0:
         return -300.0
-    return 10 * math.log10(power / fundamental ** 2)
+    return 10 * math.log10(power / amplitudes[0] ** 2)
 
 
 def bias_settle_us(t, en, nodes, vdd):
@@ -154,8 +211,7 @@ def bias_settle_us(t, en, nodes, vdd):
 
 def valid_samples(t, clk, vout, vdd, guard):
     """Output samples at the end of phase 2, a guard time before each rising clk edge."""
-    edges = crossings(t, clk, vdd / 2, True) - guard
-    edges = edges[(edges > t[0]) & (edges <= t[-1])]
+    edges = valid_times(t, clk, vdd, guard)
     if len(edges) < 2:
         raise MeasureError("fewer than two clock edges in the run")
     return edges, np.interp(edges, t, vout)
@@ -198,6 +254,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=3)
     parser.add_argument("--clock-periods", type=int, default=10)
     parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--settle-db", type=float, default=SETTLE_DB,
+                        help="largest change of the output component between the last two periods")
     parser.add_argument("--blocks", nargs="*", default=[],
                         help="names of per-block supply sources to average beside vdd")
     args = parser.parse_args(argv)
@@ -207,22 +265,25 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
     try:
-        if args.figure == "gain":
-            data = load(path, ["v(in)", "v(out)"])
-            gain, a_in, a_out = gain_db(data["time"], data["v(in)"], data["v(out)"],
-                                        args.freq, args.periods)
+        if args.figure in ("gain", "thd"):
+            data = load(path, ["v(in)", "v(out)", "v(clk)", "v(xdut.rst)"])
+            t, clk, vout = data["time"], data["v(clk)"], data["v(out)"]
+            release = released_once(t, data["v(xdut.rst)"], vdd)
+            change = settled_change_db(t, clk, vout, vdd, args.freq, args.settle_db)
+            gain, a_in, a_out = gain_db(t, clk, data["v(in)"], vout, vdd, args.freq, args.periods)
+            print(f"release_ms = {release * 1e3:.4f}")
+            print(f"last_period_change_db = {change:.4f}")
             print(f"in_peak_mv = {a_in * 1e3:.3f}")
             print(f"out_peak_mv = {a_out * 1e3:.3f}")
-            print(f"gain_db = {gain:.4f}")
-        elif args.figure == "thd":
-            data = load(path, ["v(in)", "v(out)"])
-            gain, a_in, a_out = gain_db(data["time"], data["v(in)"], data["v(out)"],
-                                        args.freq, args.periods)
-            print(f"out_peak_mv = {a_out * 1e3:.3f}")
-            print(f"thd_db = {thd_db(data['time'], data['v(out)'], args.freq, args.periods):.2f}")
+            if args.figure == "gain":
+                print(f"gain_db = {gain:.4f}")
+            else:
+                print(f"thd_db = {thd_db(t, clk, vout, vdd, args.freq, args.periods):.2f}")
         elif args.figure == "wake":
             names = ["v(xdut.vbn)", "v(xdut.vbcn)", "v(xdut.vbp)", "v(xdut.vbcp)"]
-            data = load(path, ["v(en)", "v(clk)", "v(out)"] + names)
+            data = load(path, ["v(en)", "v(clk)", "v(out)", "v(xdut.rst)"] + names)
+            release = released_once(data["time"], data["v(xdut.rst)"], vdd)
+            print(f"release_ms = {release * 1e3:.4f}")
             worst, each = bias_settle_us(data["time"], data["v(en)"],
                                          {name: data[name] for name in names}, vdd)
             for name, value in each.items():

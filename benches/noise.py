@@ -146,7 +146,7 @@ def main():
         print("noise: running .noise on one OTA", flush=True)
         with open(OTA_DECK) as handle:
             body = handle.read()
-        deck = f"potbandpass OTA noise\n.include {header}\n.include {netlist}\n{body}"
+        deck = f"potbandpass OTA noise\n.include {header}\n.option sparse\n.include {netlist}\n{body}"
         run_ngspice(deck, folder, "ota_noise")
         frequency, density = read_density(os.path.join(folder, "ota_noise.txt"))
         print(f"ota_density_nv = {math.sqrt(np.interp(1360, frequency, density)) * 1e9:.2f}")

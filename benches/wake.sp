@@ -6,10 +6,11 @@ potbandpass wake-up from enable
 * millisecond. The 3.5 ms run leaves 2 ms after any settling time up to 1.5 ms, and the
 * measurement fails rather than report a later one.
 * The input is held at vcm, so the output settles to its quiescent level.
+* The waveform file also holds v(xdut.rst), so that a run whose reset rises again fails.
 
 .include cells/pbp_filter.spice
 .include cells/pbp_biquad.spice
-.include build/ctrl/pbp_ctrl.spice
+.include build/ctrl/pbp_ctrl_cosim.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -17,13 +18,8 @@ vcm vcm 0 {vdd/2}
 vref vref 0 {vdd}
 iref vref iref 100n
 
-* clock and enable through 1 kOhm; en rises 3 us after a rising clk edge
-* Each edge is given in 1 ns points so that a time point falls on it. The kit flip-flops of
-* pbp_ctrl take the wrong edge when one time step straddles a clock edge.
-vclk clk_src 0 pwl(0n 0 1n {0.1*vdd} 2n {0.2*vdd} 3n {0.3*vdd} 4n {0.4*vdd} 5n {0.5*vdd}
-+ 6n {0.6*vdd} 7n {0.7*vdd} 8n {0.8*vdd} 9n {0.9*vdd} 10n {vdd} 10.000u {vdd}
-+ 10.001u {0.9*vdd} 10.002u {0.8*vdd} 10.003u {0.7*vdd} 10.004u {0.6*vdd} 10.005u {0.5*vdd} 10.006u {0.4*vdd}
-+ 10.007u {0.3*vdd} 10.008u {0.2*vdd} 10.009u {0.1*vdd} 10.010u 0 20.000u 0) r=0
+* clock and enable through 1 kOhm with 10 ns edges; en rises 3 us into a low half period
+vclk clk_src 0 pulse(0 {vdd} 0 10n 10n 9.99u 20u)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 53u 0 53.01u {vdd})
 ren en_src en 1k
@@ -35,11 +31,11 @@ rin in_src in 1k
 xdut vdd 0 en clk iref vcm in out pbp_filter
 cload out 0 1p
 
-.save v(en) v(clk) v(out) v(xdut.vbn) v(xdut.vbcn) v(xdut.vbp) v(xdut.vbcp)
+.save v(en) v(clk) v(out) v(xdut.vbn) v(xdut.vbcn) v(xdut.vbp) v(xdut.vbcp) v(xdut.rst)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1u 3.5m
-wrdata wake.txt v(en) v(clk) v(out) v(xdut.vbn) v(xdut.vbcn) v(xdut.vbp) v(xdut.vbcp)
+wrdata wake.txt v(en) v(clk) v(out) v(xdut.vbn) v(xdut.vbcn) v(xdut.vbp) v(xdut.vbcp) v(xdut.rst)
 .endc
 .end

@@ -53,3 +53,57 @@ stands in ``signoff/pending``.
      - medium
      - pbp_ctrl gets 30 nA and at most six flip-flops, and the OTAs' share falls to 30 nA.
      - The powerdown bench at ff_hot, which prints each block's current beside the total.
+
+Review of the first circuit
+---------------------------
+
+The first circuit that landed was cloned on its own and its sign-off run repeated whole. Its
+netlists, benches and waveforms were read, and the planner's response was recomputed from the
+committed unit counts with an independent z-domain model, which agrees to the third decimal at
+600 Hz, 1.36 kHz and 3 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The filter restarts in long runs. The output envelope of the gain bench collapses to vcm
+       and rebuilds at ss_cold, at ff_hot and in mismatch samples 1, 3 and 6. A 1 ms run of
+       pbp_ctrl beside pbp_clkgen takes falling edges under every ngspice setting short of
+       reltol=1e-4, chgtol=1e-17 and a 20 ns maximum step.
+     - high
+     - Whole-filter transients run the synthesised pbp_ctrl event-driven in Icarus through
+       d_cosim, with bridges only at its own pins. The kit cells stay at transistor level in the
+       power-down bench and in the short ctrl_sequence bench at the tight settings.
+     - Every gain, THD and wake run fails if rst rises after its release (``benches/measure.py``
+       and its tests). The ctrl_sequence bench at every corner.
+   * - R2
+     - A restart can pass the gain row: ss_cold restarted and still read +0.01 dB.
+     - high
+     - The gain and THD measurements fail a run with a restart, and one whose 1.36 kHz component
+       moves by more than 0.1 dB between its last two periods.
+     - Known-answer tests in ``tests/test_measure.py``: a clean record passes, a restarted,
+       growing, decaying or collapsed record fails.
+   * - R3
+     - A 10 ms whole-filter transient takes 878 s of CPU against the 300 s budget.
+     - medium
+     - Event-driven logic, KLU and the step settings recorded in ``doc/runtime.md``.
+     - ``doc/runtime.md``, with the run of each figure.
+   * - R4
+     - The stability bench copied the biquad's switch network by hand, so a change to the biquad
+       would leave the phase margin measured on an old circuit.
+     - medium
+     - ``pbp_biquad_core`` brings out the OTAs' inverting inputs as ports. The biquads tie them
+       to their summing nodes and the stability bench opens them for its probes, so both use one
+       netlist, wire-load estimate included.
+     - The stability row at every corner.
+   * - R5
+     - ``doc/runtime.md`` counted 27 gain runs in a sign-off run where there are 11.
+     - low
+     - The record is corrected.
+     - ``doc/runtime.md``.

@@ -35,36 +35,122 @@ def clock(t, period=20e-6):
 
 # gain
 
+PERIOD = 20e-6
+
+
+def held(t, amplitude, freq=1360, dip=0.0, phase=0.0):
+    """A sampled output held over each clock period, pulled toward 0.9 V by dip while clk is high."""
+    start = np.floor(t / PERIOD) * PERIOD
+    value = amplitude * np.sin(2 * math.pi * freq * start + phase)
+    return 0.9 + np.where(clock(t) > VDD / 2, (1 - dip) * value, value)
+
+
+def sine(t, amplitude, freq=1360):
+    return 0.9 + amplitude * np.sin(2 * math.pi * freq * t)
+
+
 def test_gain_half_amplitude_is_minus_6db():
     t = uneven_time(4e-3, 40000)
-    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
-    vout = 0.9 + 0.05 * np.sin(2 * math.pi * 1360 * t + 1.0)
-    gain, a_in, a_out = measure.gain_db(t, vin, vout, 1360, 3)
+    gain, a_in, a_out = measure.gain_db(t, clock(t), sine(t, 0.1), held(t, 0.05, phase=1.0), VDD, 1360, 2)
     assert gain == pytest.approx(-6.0206, abs=0.01)
     assert a_in == pytest.approx(0.1, rel=1e-3)
     assert a_out == pytest.approx(0.05, rel=1e-3)
 
 
+def test_gain_reads_the_valid_samples_before_the_rising_edge():
+    # The held output is halved while clk is high, so the falling edge would read -6 dB.
+    t = uneven_time(4e-3, 80000)
+    out = held(t, 0.1, dip=0.5)
+    assert measure.gain_db(t, clock(t), sine(t, 0.1), out, VDD, 1360, 2)[0] == pytest.approx(0.0, abs=0.01)
+    inverted = VDD - clock(t)
+    assert measure.gain_db(t, inverted, sine(t, 0.1), out, VDD, 1360, 2)[0] == pytest.approx(-6.02, abs=0.05)
+
+
 def test_gain_swapped_pins_change_sign():
     t = uneven_time(4e-3, 40000)
-    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
-    vout = 0.9 + 0.2 * np.sin(2 * math.pi * 1360 * t)
-    assert measure.gain_db(t, vin, vout, 1360, 3)[0] == pytest.approx(6.0206, abs=0.01)
-    assert measure.gain_db(t, vout, vin, 1360, 3)[0] == pytest.approx(-6.0206, abs=0.01)
+    vin, vout = sine(t, 0.1), sine(t, 0.2)
+    assert measure.gain_db(t, clock(t), vin, vout, VDD, 1360, 2)[0] == pytest.approx(6.0206, abs=0.01)
+    assert measure.gain_db(t, clock(t), vout, vin, VDD, 1360, 2)[0] == pytest.approx(-6.0206, abs=0.01)
 
 
 def test_gain_ignores_offset_and_other_tone():
     t = uneven_time(4e-3, 40000)
-    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
     vout = 0.5 + 0.1 * np.sin(2 * math.pi * 1360 * t) + 0.1 * np.sin(2 * math.pi * 2720 * t)
-    assert measure.gain_db(t, vin, vout, 1360, 3)[0] == pytest.approx(0.0, abs=0.01)
+    assert measure.gain_db(t, clock(t), sine(t, 0.1), vout, VDD, 1360, 2)[0] == pytest.approx(0.0, abs=0.01)
 
 
 def test_gain_window_longer_than_run_fails():
     t = uneven_time(1e-3, 1000)
-    v = np.sin(2 * math.pi * 1360 * t)
+    v = sine(t, 0.1)
     with pytest.raises(measure.MeasureError):
-        measure.gain_db(t, v, v, 1360, 3)
+        measure.gain_db(t, clock(t), v, v, VDD, 1360, 3)
+
+
+def test_gain_without_a_clock_fails():
+    t = uneven_time(4e-3, 40000)
+    v = sine(t, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db(t, np.zeros_like(t), v, v, VDD, 1360, 2)
+
+
+# restarts and settling
+
+def reset_line(t, release, again=None):
+    rst = np.where(t < release, VDD, 0.0)
+    if again is not None:
+        rst = np.where(t >= again, VDD, rst)
+    return rst
+
+
+def test_release_time_of_a_clean_record():
+    t = uneven_time(4e-3, 40000)
+    assert measure.released_once(t, reset_line(t, 0.25e-3), VDD) == pytest.approx(0.25e-3, abs=1e-6)
+
+
+def test_release_fails_when_reset_rises_again():
+    t = uneven_time(4e-3, 40000)
+    with pytest.raises(measure.MeasureError, match="restarted"):
+        measure.released_once(t, reset_line(t, 0.25e-3, again=2.1e-3), VDD)
+
+
+def test_release_fails_when_reset_never_falls():
+    t = uneven_time(4e-3, 40000)
+    with pytest.raises(measure.MeasureError):
+        measure.released_once(t, np.full_like(t, VDD), VDD)
+
+
+def test_release_fails_on_an_inverted_reset():
+    # A reset held low that rises once is a start, not a release.
+    t = uneven_time(4e-3, 40000)
+    with pytest.raises(measure.MeasureError):
+        measure.released_once(t, VDD - reset_line(t, 0.25e-3), VDD)
+
+
+def test_settled_record_passes():
+    t = uneven_time(4e-3, 40000)
+    change = measure.settled_change_db(t, clock(t), held(t, 0.1, dip=0.3), VDD, 1360, 0.1)
+    assert change == pytest.approx(0.0, abs=0.005)
+
+
+@pytest.mark.parametrize("rate", [20.0, -20.0])
+def test_growing_or_decaying_envelope_fails(rate):
+    # 20 per second changes the amplitude by 0.13 dB over one 1.36 kHz period.
+    t = uneven_time(4e-3, 40000)
+    vout = 0.9 + 0.1 * np.exp(rate * (t - t[-1])) * np.sin(2 * math.pi * 1360 * t)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_change_db(t, clock(t), vout, VDD, 1360, 0.1)
+    change = measure.settled_change_db(t, clock(t), vout, VDD, 1360, 1.0)
+    assert change == pytest.approx(20 * math.log10(math.exp(rate / 1360)), abs=0.01)
+
+
+def test_collapsed_envelope_fails():
+    # A restart one period before the end: the output falls back to vcm and starts again.
+    t = uneven_time(4e-3, 40000)
+    restart = t[-1] - 1.0 / 1360
+    envelope = np.where(t < restart, 1.0, 1 - np.exp(-(t - restart) / 1.45e-3))
+    vout = 0.9 + 0.1 * envelope * np.sin(2 * math.pi * 1360 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_change_db(t, clock(t), vout, VDD, 1360, 0.1)
 
 
 # distortion
@@ -73,14 +159,20 @@ def test_thd_one_percent_third_harmonic_is_minus_40db():
     t = uneven_time(4e-3, 60000)
     w = 2 * math.pi * 1360
     vout = 0.9 + 0.3 * np.sin(w * t) + 0.003 * np.sin(3 * w * t)
-    assert measure.thd_db(t, vout, 1360, 3) == pytest.approx(-40.0, abs=0.1)
+    assert measure.thd_db(t, clock(t), vout, VDD, 1360, 2) == pytest.approx(-40.0, abs=0.1)
 
 
 def test_thd_two_harmonics_add_in_power():
     t = uneven_time(4e-3, 60000)
     w = 2 * math.pi * 1360
     vout = 0.3 * np.sin(w * t) + 0.003 * np.sin(2 * w * t) + 0.003 * np.cos(5 * w * t)
-    assert measure.thd_db(t, vout, 1360, 3) == pytest.approx(-40.0 + 10 * math.log10(2), abs=0.1)
+    assert measure.thd_db(t, clock(t), vout, VDD, 1360, 2) == pytest.approx(-40.0 + 10 * math.log10(2), abs=0.1)
+
+
+def test_thd_of_a_pure_held_tone_is_low():
+    # Holding adds images near the clock, not harmonics of the tone.
+    t = uneven_time(4e-3, 60000)
+    assert measure.thd_db(t, clock(t), held(t, 0.3, dip=0.2), VDD, 1360, 2) < -80
 
 
 # wake-up
@@ -198,9 +290,28 @@ def test_command_line_prints_gain(tmp_path, monkeypatch, capsys):
     t = uneven_time(4e-3, 40000)
     vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
     vout = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
-    write_wave(tmp_path / "gain.txt", {"time": t, "v(in)": vin, "v(out)": vout})
+    write_wave(tmp_path / "gain.txt", {"time": t, "v(in)": vin, "v(out)": vout, "v(clk)": clock(t),
+                                       "v(xdut.rst)": reset_line(t, 0.25e-3)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["gain", "gain.txt"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["gain_db"]) == pytest.approx(0.0, abs=0.01)
     assert float(lines["in_peak_mv"]) == pytest.approx(100.0, rel=1e-3)
+    assert float(lines["release_ms"]) == pytest.approx(0.25, abs=0.001)
+
+
+def test_command_line_fails_a_restarted_gain_run(tmp_path, monkeypatch):
+    t = uneven_time(4e-3, 40000)
+    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
+    write_wave(tmp_path / "gain.txt", {"time": t, "v(in)": vin, "v(out)": vin, "v(clk)": clock(t),
+                                       "v(xdut.rst)": reset_line(t, 0.25e-3, again=3e-3)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["gain", "gain.txt"]) == 1
+
+
+def test_command_line_fails_a_gain_run_without_reset(tmp_path, monkeypatch):
+    t = uneven_time(4e-3, 40000)
+    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 1360 * t)
+    write_wave(tmp_path / "gain.txt", {"time": t, "v(in)": vin, "v(out)": vin, "v(clk)": clock(t)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["gain", "gain.txt"]) == 1

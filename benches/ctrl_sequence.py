@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Wake-up sequence of pbp_ctrl with pbp_clkgen"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+
+class SequenceError(Exception):
+    pass
+
+
+# A phase rises within a microsecond of its clock edge, so every edge's pulse lies well
+# inside its own half period.
+TAIL_GUARD = 1e-6
+
+# clk_en rises within nanoseconds of its clock edge, at ff_hot even before clk reaches half
+# the supply, so the edges that start the phases come at least this long after it.
+ENABLE_GUARD = 1e-6
+
+
+def load(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise SequenceError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise SequenceError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise SequenceError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not header or header[0] != "time":
+        raise SequenceError(f"{path}: first column must be time, header is {header}")
+    if len(rows) < 2:
+        raise SequenceError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SequenceError(f"{path}: time does not increase")
+    names = [name.lower() for name in header]
+    result = {"time": data[:, 0]}
+    for column in columns:
+        if column.lower() not in names:
+            raise SequenceError(f"{path}: no column {column}, header is {header}")
+        result[column] = data[:, names.index(column.lower())]
+    return result
+
+
+def crossings(t, v, level, rising):
+    """Interpolated times at which v crosses level in one direction."""
+    above = v > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def release_periods(t, en, clk, rst, vdd):
+    """Time from en rising to rst falling, in clock periods, with rst's edges after it."""
+    en_rises = crossings(t, en, vdd / 2, True)
+    if len(en_rises) != 1:
+        raise SequenceError(f"en rises {len(en_rises)} times, the stimulus has one rising edge")
+    clock_rises = crossings(t, clk, vdd / 2, True)
+    if len(clock_rises) < 3:
+        raise SequenceError("fewer than three rising clk edges")
+    period = float(np.median(np.diff(clock_rises)))
+    falls = crossings(t, rst, vdd / 2, False)
+    falls = falls[falls > en_rises[0]]
+    if len(falls) == 0:
+        raise SequenceError("rst never falls after en rises")
+    rises = crossings(t, rst, vdd / 2, True)
+    again = int(np.count_nonzero(rises > falls[0]))
+    return (falls[0] - en_rises[0]) / period, again
+
+
+def phase_errors(t, clk, clk_en, p1, p2, vdd):
+    """Missing and extra rises of p1 and p2, half period by half period of clk.
+
+    Each falling clk edge after clk_en has risen must start exactly one p2 pulse and each
+    later rising edge exactly one p1 pulse. Before that no phase may rise at all. The rising
+    edge that raises clk_en finds p1 already high, so it starts no pulse.
+    """
+    level = vdd / 2
+    enabled = crossings(t, clk_en, level, True)
+    start = enabled[0] + ENABLE_GUARD if len(enabled) else np.inf
+    edges = sorted([(time, True) for time in crossings(t, clk, level, True)]
+                   + [(time, False) for time in crossings(t, clk, level, False)])
+    bounds = [t[0]] + [time for time, _ in edges] + [t[-1]]
+    kinds = [None] + [rising for _, rising in edges]
+    p1_rises = crossings(t, p1, level, True)
+    p2_rises = crossings(t, p2, level, True)
+
+    missing = extra = 0
+    for left, right, rising in zip(bounds[:-1], bounds[1:], kinds):
+        if right == t[-1] and right - left < TAIL_GUARD:
+            continue
+        expected_p1 = int(rising is True and left > start)
+        expected_p2 = int(rising is False and left > start)
+        for rises, expected in ((p1_rises, expected_p1), (p2_rises, expected_p2)):
+            seen = int(np.count_nonzero((rises >= left) & (rises < right)))
+            missing += max(expected - seen, 0)
+            extra += max(seen - expected, 0)
+    return missing, extra
+
+
+def measure(path, vdd, copies):
+    columns = []
+    for copy in copies:
+        columns += [f"v({name}_{copy})" for name in ("en", "clk", "clk_en", "rst", "p1", "p2")]
+    data = load(path, columns)
+    t = data["time"]
+    figures = {}
+    for copy in copies:
+        signal = {name: data[f"v({name}_{copy})"] for name in ("en", "clk", "clk_en", "rst", "p1", "p2")}
+        periods, rises = release_periods(t, signal["en"], signal["clk"], signal["rst"], vdd)
+        missing, extra = phase_errors(t, signal["clk"], signal["clk_en"], signal["p1"], signal["p2"], vdd)
+        figures[f"{copy}_release_periods"] = periods
+        figures[f"{copy}_rst_rises_after_release"] = rises
+        figures[f"{copy}_missing_pulses"] = missing
+        figures[f"{copy}_extra_pulses"] = extra
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("wave", help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--copies", nargs="+", default=["cells", "events"])
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    except ValueError:
+        print("error: SIGNOFF_VDD is not a number", file=sys.stderr)
+        return 1
+
+    # measure each copy
+    print(f"reading {args.wave} for {', '.join(args.copies)} at {vdd:g} V", flush=True)
+    try:
+        figures = measure(os.path.join(folder, args.wave), vdd, args.copies)
+    except SequenceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

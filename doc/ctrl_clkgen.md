@@ -1,6 +1,6 @@
 # Control logic and clock generator
 
-pbp_ctrl turns the enable pin into the power-down, reset and clock-enable signals of the filter, and pbp_clkgen turns the gated clock into the two non-overlapping phases, their delayed copies and the inverses of all four. pbp_ctrl is SystemVerilog (`rtl/pbp_ctrl.sv`) that is synthesised onto sky130_fd_sc_hd and simulated from the kit's transistor-level cell netlists. pbp_clkgen is an xschem leaf (`cells/pbp_clkgen.sch`) of 1.8 V kit transistors.
+pbp_ctrl turns the enable pin into the power-down, reset and clock-enable signals of the filter, and pbp_clkgen turns the gated clock into the two non-overlapping phases, their delayed copies and the inverses of all four. pbp_ctrl is SystemVerilog (`rtl/pbp_ctrl.sv`) that is synthesised onto sky130_fd_sc_hd. Its kit cells are simulated at transistor level in the power-down bench and in two short benches of pbp_ctrl with pbp_clkgen, and its synthesised netlist runs event-driven in every other whole-filter transient (see below). pbp_clkgen is an xschem leaf (`cells/pbp_clkgen.sch`) of 1.8 V kit transistors.
 
 ## Sequence
 
@@ -41,6 +41,42 @@ Synthesis (`python3 scripts/synth_ctrl.py`) runs Yosys with the typical Liberty 
 | sky130_fd_sc_hd__xnor2_1 | 3 | Counter increment |
 | sky130_fd_sc_hd__a41oi_1 | 1 | Reset release at the terminal count |
 
+## pbp_ctrl in whole-filter transients
+
+The gain, THD, wake and supply benches include `build/ctrl/pbp_ctrl_cosim.spice` in place of the kit-cell netlist. It defines `pbp_ctrl` with the same ports, so `cells/pbp_filter.spice` is unchanged, and holds one instance of `pbp_ctrl_events` from `build/ctrl/pbp_ctrl_events.spice`. There the synthesised netlist `build/ctrl/pbp_ctrl.v`, the one the flow places, runs in Icarus through ngspice's d_cosim with the kit's functional Verilog models (`primitives.v` and `sky130_fd_sc_hd.v`). `make build` runs `scripts/ctrl_cosim.py`, which writes a wrapper with one input and one output vector, compiles it with `iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.001` into `build/ctrl/pbp_ctrl.vvp`, and writes both subcircuits. The first node of each bracketed list in the deck is the vector's most significant bit.
+
+Bridges sit only at pbp_ctrl's own pins. Every value in the chain below is read from the kit's Liberty by the script, and each parameter line of the generated file names its source.
+
+| Stage | Element | Value | Liberty source |
+|---|---|---|---|
+| Input pins | capacitor to vss | en 28.0 fF, clk 1.6 fF at tt | sum of the input pin capacitances that each net drives |
+| Input threshold | adc_bridge | vdd/2, 1 ps | input_threshold_pct_rise and _fall (50 %) |
+| Logic | d_cosim | 1 ps, and 1 ps per flip-flop in the functional model | none, kept short so that the arcs below carry the delay |
+| Delay | d_buffer, or d_inverter for pd and rst | each output's own arc at the table's smallest load (0.5 fF) | cell_rise, cell_fall |
+| Edge | dac_bridge from 0 to vdd | the arc's transition at the smallest load, 20 to 80 % scaled to full swing | rise_transition, fall_transition |
+| Drive | series resistor | delay slope over the four largest loads, rise and fall averaged, divided by ln 2 | cell_rise, cell_fall |
+| Output pins | capacitor to vss | the input pins inside pbp_ctrl on each output net | capacitance |
+
+The input transition of every lookup on en or clk is the table's largest (1.5 ns), because the benches' 10 ns edges (6 ns from 20 to 80 %) lie beyond it. The flip-flops' clock transition is that of and2_0 loaded by their six clock pins. The Liberty corner follows the supply, because a deck sees only vdd and the temperature: ss_n40C_1v60 below 1.71 V (ss_cold), ff_100C_1v95 above 1.89 V (ff_hot) and tt_025C_1v80 between. The kit has no library at 0 C and 1.62 V or at 70 C and 1.98 V, so ss_cold takes a colder and ff_hot a hotter library than the corner.
+
+| Output | Edge | Arc | tt (ns) | ss_cold (ns) | ff_hot (ns) | Drive tt, ss, ff (kΩ) |
+|---|---|---|---|---|---|---|
+| pd | rise, fall | clkinv_1 A to Y | 0.127, 0.118 | 1.350, 0.984 | 0.001, 0.121 | 9.1, 14.4, 7.2 |
+| clk_gated | rise, fall | and2_0 B to X | 0.201, 0.571 | 1.378, 2.717 | 0.019, 0.359 | 10.8, 20.5, 8.0 |
+| clk_en | rise | and2_0, then dfrtp_1 CLK to Q | 0.657 | 2.336 | 0.340 | 6.8, 12.6, 5.0 |
+| clk_en | fall | dfrtp_1 RESET_B to Q | 0.693 | 3.067 | 0.438 | |
+| rst | rise | dfstp_1 SET_B to Q | 0.887 | 3.463 | 0.500 | 6.9, 13.0, 5.1 |
+| rst | fall | and2_0, then dfstp_1 CLK to Q | 0.697 | 2.362 | 0.373 | |
+| rst_b | rise, fall | rst, then clkinv_1 A to Y | 0.775, 1.000 | 2.497, 3.702 | 0.428, 0.579 | 6.8, 12.2, 5.3 |
+
+At ff_hot the Liberty gives the inverter of pd a negative rise delay (-0.025 ns) for the slow input edge, and the script takes 1 ps, the least that XSPICE accepts.
+
+d_cosim holds every output at 0 through the operating point and until Icarus first reports. pd and rst therefore leave the wrapper inverted and are inverted back in the subcircuit, so the filter starts in power-down (pd and rst high, rst_b, clk_en and clk_gated low) from t = 0. ngspice then prints two warnings that an output was scheduled with an impossible delay, when Icarus reports its first values at the first time step. They change no output. Some edges also print that the XSPICE time is behind the co-simulation by less than 1 ps, because a flip-flop of the functional model switches 1 ps after its clock. Neither message counts as an error.
+
+Two things are left out. The output bridges drive from ideal levels, so pbp_ctrl's own supply current and the charge into its output loads do not flow in vdd. The supply bench therefore misses the pbp_ctrl share, 0.004 µA at tt in `benches/clkgen_check.sp`, and the charge into the clock input of pbp_clkgen, under 1 nA, which is less than 0.1 % of the 12 µA limit. The bridges also drive against ground, so vss must be the ground node, which it is in every bench.
+
+ngspice lowers trtol to 1 for the whole circuit whenever an XSPICE device is present, which roughly doubles the time points. `[spice] init` in `signoff/potbandpass.toml` sets `xtrtol` to keep the usual value (see Simulation time).
+
 ## pbp_clkgen
 
 Port order is `vdd vss clk clk_en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b`, where clk is pbp_ctrl's clk_gated. A NAND of the inverted clock and clk_en makes the φ1 request, which is therefore high whenever clk is high or clk_en is low, and an inverter makes the φ2 request. Each phase starts from a NOR of the other phase's request and the other phase's busy signal. The busy signal comes from the delayed phase output (p1d or p2d) through a slow inverter, a 0.42/15 PMOS charging a 4/4 PMOS gate capacitor, so a phase can rise only 100 to 210 ns (ff_hot to ss_cold) after the delayed phase of the other side has fallen. The delayed phases come from a second, shorter delay of the same kind (0.42/4 into 2/2), which acts on the falling edge only. p1d therefore rises within 2 ns of p1 and falls 9 to 20 ns after it, so the summing-side switches open first.
@@ -55,7 +91,25 @@ Each output has its own inverter, nfet 0.84/0.15 with pfet_01v8_hvt 1.68/0.15. A
 
 Non-overlap is counted between the last phase of one side to switch off and the first phase of the other side to switch on. A true phase counts as off below 10% of vdd and an inverse as off above 90%, and either counts as on from the same levels, so the figure is conservative. The deck takes the smallest value over five periods after reset and exits non-zero if any measurement fails.
 
-The deck sets `.options reltol=1e-4 chgtol=1e-17` with a 20 ns maximum step. With the default chgtol of 10 fC, which is larger than the gate charge of a small kit cell, ngspice takes time steps of several nanoseconds across a clock edge and the flip-flops pass data on both edges. Those settings are too slow for a 10 ms whole-filter run, so the whole-filter decks use gear integration and give each clock edge in 1 ns points instead (see doc/failures.md).
+The deck sets `.options reltol=1e-4 chgtol=1e-17` with a 20 ns maximum step. With the default chgtol of 10 fC, which is larger than the gate charge of a small kit cell, ngspice takes time steps of several nanoseconds across a clock edge and the flip-flops pass data on both edges. Those settings are too slow for a 10 ms whole-filter run, so the whole-filter transients run the synthesised netlist event-driven instead.
+
+### Kit cells against the event-driven netlist
+
+`benches/ctrl_sequence.sp` (bench ctrl_sequence in `signoff/potbandpass.toml`) runs two copies of pbp_ctrl side by side, each driving its own pbp_clkgen from the same clock and enable: the kit cells at transistor level and the event-driven netlist of the whole-filter benches. clk and en reach each copy through its own 1 kΩ with 10 ns edges, en rises 3 µs into a low half period at 13 µs, and the run stops at 280 µs, four periods after the release. Phases are loaded with 100 fF and rst, rst_b and pd with 50 fF. The deck sets `reltol=1e-4` and `chgtol=1e-17` in `.option` lines with a 20 ns maximum step, the settings under which the kit cells count right.
+
+`benches/ctrl_sequence.py` prints for each copy the time from en rising to rst falling in clock periods, the rising edges of rst after its release, and the missing and extra rises of p1 and p2, counted half period by half period. Each falling clk edge after clk_en must start exactly one p2 pulse and each later rising edge one p1 pulse, and no phase may rise before. The script exits non-zero when a signal is missing, garbled or never released.
+
+| Figure (kit cells, event-driven) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Release after en (clock periods) | 9.35, 9.35 | 9.35, 9.35 | 9.35, 9.35 |
+| rst rising after its release | 0, 0 | 0, 0 | 0, 0 |
+| Missing and extra phase pulses | 0, 0 | 0, 0 | 0, 0 |
+| clk_en rising (µs) | 40.0053, 40.0057 | 40.0065, 40.0075 | 40.0049, 40.0054 |
+| rst falling (µs) | 200.0054, 200.0060 | 200.0066, 200.0079 | 200.0050, 200.0056 |
+| First p2 rising (µs) | 50.1581, 50.1577 | 50.2397, 50.2405 | 50.1175, 50.1170 |
+| CPU time of the run (s) | 424 | 224 | 278 |
+
+The two copies agree within 1.3 ns on every edge at every corner. These are schematic figures from `signoff sim signoff/potbandpass.toml ctrl_sequence --corner C --samples 0` at each corner. The CPU times were taken with other simulations running on the machine.
 
 ## Results
 

@@ -9,22 +9,37 @@ phases never ran. The kit flip-flops of pbp_ctrl latched on falling edges as wel
 The cause is ngspice's step control. The internal nodes of a small kit cell hold less charge than
 the default chgtol of 10 fC, so a step that straddles a clock edge is accepted, and with the
 trapezoidal rule those nodes ring. The flip-flops behave with reltol=1e-4, chgtol=1e-17 and a
-20 ns maximum step, but a 10 ms filter run then takes about an hour. The fix is gear integration
-(`[spice] options` in signoff/potbandpass.toml) and a bench clock whose 10 ns edges are written in
-1 ns points, so that a time point falls on each. The edges seen by the filter are unchanged. With
-either measure alone the counter still miscounted in a 300 us run of pbp_ctrl and pbp_clkgen.
+20 ns maximum step, but a 10 ms filter run then takes about an hour. The first fix was gear
+integration and a bench clock whose 10 ns edges were written in 1 ns points, so that a time point
+fell on each. With either measure alone the counter still miscounted in a 300 us run of pbp_ctrl
+and pbp_clkgen, and with both the filter still restarted in long runs (next entry). Both measures
+were dropped once the logic ran event-driven.
 
-## Filter restarts in some runs (open)
+## Filter restarts in some runs
 
-Two of the eight mismatch samples at tt, and the nominal run at ff_hot, read between -1.6 and
--5.8 dB at 1.36 kHz where the others read within 0.4 dB of 0 dB. In sample 3 the output
-amplitude collapses at 3.7 ms and again at 8.1 ms. A rerun of that sample with the control
-signals saved showed the rst flip-flop of pbp_ctrl setting itself at 3.98 ms while en was high,
-and p2 pulsing again at some rising clk edges, so the integrators were shorted and the filter
-restarted. The cause is not yet known. It can be the same numerical weakness as the wrong-edge
-clocking above, which gear integration and pointwise edges reduced but may not remove, or a race
-in pbp_clkgen that mismatch exposes. The ff_hot run has not been looked at yet. The gain and
-gain_mismatch rows stand in signoff/pending until this is settled.
+Two of the eight mismatch samples at tt, and the nominal runs at ss_cold and ff_hot, restarted:
+the output envelope collapsed to vcm and rebuilt, and a rerun of sample 3 showed the rst
+flip-flop of pbp_ctrl setting itself at 3.98 ms with en high. The cause is numerical. The kit
+cells' internal nodes hold charges below what the step control sees, and a 1 ms run of pbp_ctrl
+beside pbp_clkgen took wrong edges under every ngspice setting short of reltol=1e-4,
+chgtol=1e-17 and a 20 ns maximum step. Whole-filter transients now run the synthesised pbp_ctrl
+event-driven in Icarus through d_cosim, with bridges at its own pins, and the kit cells run only
+in the power-down bench and in the short ctrl_sequence bench at those tight settings, where both
+copies release rst 9.35 periods after en at every corner. Every gain, THD and wake run now fails
+if rst rises after its release.
+
+## Event-driven pbp_ctrl
+
+- ngspice lowers trtol from 7 to 1 for the whole circuit whenever an XSPICE device is present,
+  which nearly doubled the time points of a whole-filter run. `set xtrtol=7` keeps the usual
+  value. The gain at tt then reads 0.030 dB lower than at trtol 1.
+- d_cosim holds its outputs at 0 through the operating point, which would start the filter with
+  the bias on and the integrators open. pd and rst are carried inverted through the wrapper and
+  inverted back at the bridges, so the filter starts in power-down.
+- At ff the Liberty tables give pd a rise delay of -0.025 ns for the slowest input edge, which
+  XSPICE rejects. Bridge delays have a 1 ps floor.
+- At ff_hot clk_en crossed vdd/2 0.14 ns before clk did, and the ctrl_sequence measurement
+  counted one missing phase pulse. Pulses are now counted from 1 us after clk_en rises.
 
 ## Unstable biquad in a stand-in run
 
@@ -61,3 +76,30 @@ capacitors (plus or minus 4 units) brings the error to 0.044 dB.
   larger capacitor.
 - pfet_01v8 at L = 0.15 um leaks about 30 nA per um at ff_hot. Every logic PMOS and driver of
   pbp_clkgen is pfet_01v8_hvt.
+
+## Gain read from the whole output waveform
+
+The gain bench took the 1.36 kHz component of the continuous output over whole input periods.
+The output of the last integrator is valid only at the end of phase 2, and in between it dips
+while it charges CF of the first integrator and the next stage. The Fourier integral therefore
+read 0.17 dB lower than the valid samples at tt, and a single-period window, which starts and
+stops inside a clock period, swung by about 0.35 dB from one input period to the next. The gain
+and THD benches now fit the fundamental and its harmonics to the valid samples, 0.2 us before
+each rising clk edge, over whole input periods.
+
+## Layout of biquad 1
+
+- The first layout drew the OTA's M3, M4 and M5 with 5 um fingers where the schematic has 1 um
+  ones. The kit's models are binned on finger width, so a 5/11 PMOS finger carried less than
+  half the current of five 1 um fingers. The folded nodes of OTA A sat at 42 mV, and biquad 1
+  read -15.8 dB instead of +6.95 dB. LVS compares only the total width, so it matched. Every
+  finger now equals the schematic's W/nf.
+- Magic's `load` reopened the cell of an earlier run from the output folder and painted over
+  it, which showed as metal 1 spacing errors that the script did not draw. The script now
+  empties build/layout first.
+- Neighbouring array columns coupled each summing node to the other integrator's output (a_vg
+  to out 36 fF, b_vg to va 54 fF). Every other column is now mirrored and the summing nets take
+  the top channel tracks above vss, which brings both under 3 fF. The mirrored metal 5 risers
+  then needed the column pitch to grow from 7.2 to 7.9 um.
+- A bus that stopped short of the second compensation capacitor left its bottom plate open.
+  LVS found it, and the bus now runs on to both capacitors.

@@ -1,38 +1,135 @@
 # Simulation time
 
-The plan allows a 10 ms whole-filter transient at most 5 minutes of CPU time on one thread, so
-that the full sign-off run stays near 30 minutes on 8 cores. The first cut misses that budget by
-about three times.
-
-## Measured run
-
-One 10 ms transient of the gain deck at tt (whole filter at transistor level, kit cells of
-pbp_ctrl included, 1165 MIM units, gear integration, 1 us maximum step) was run once with
+A 10 ms whole-filter transient may take at most 5 minutes of CPU time on one thread, so that the
+full sign-off run stays near 30 minutes on 8 cores. Every figure on this page comes from the
+schematic at tt (xschem leaf netlists, estimated wire loads, MIM unit arrays), run with
 `/usr/bin/time -v ngspice -b run.sp` on the deck that `signoff sim signoff/potbandpass.toml gain
---corner tt` writes, with the transient stretched to 10 ms.
+--corner tt` writes, stretched where stated. CPU time is user time of the ngspice process.
+
+## Settings of the whole-filter transients
+
+| Setting | Where | Reason |
+|---|---|---|
+| pbp_ctrl runs event-driven (Icarus through d_cosim) | `build/ctrl/pbp_ctrl_cosim.spice`, included by the gain, THD, wake and supply decks | The kit cells at transistor level mis-clock in long runs and put their internal nodes into the matrix |
+| KLU | `options = "klu"` in `[spice]` | Gives the same gain as the default solver (below) |
+| Trapezoidal integration | ngspice default, gear dropped from `[spice]` | Gear was there only for the kit flip-flops. It needs more points than the trapezoidal rule (below) |
+| Clock as a pulse with 10 ns edges | the decks | The 1 ns points on each edge were there only for the kit flip-flops |
+| `set xtrtol=7` | `init` in `[spice]` | ngspice lowers trtol from 7 to 1 for the whole circuit whenever an XSPICE device is present. This keeps the value that every run without one uses |
+| 1 µs maximum step | the decks (the tran step) | A 10 µs maximum step moved the gain (below) |
+
+The .noise deck of the noise bench adds `.option sparse` after the header, because KLU breaks
+.noise.
+
+## Measured runs
+
+Runs of the gain deck at tt on the settings above unless a row says otherwise. Each column of a
+row comes from the same run. The machine ran other ngspice jobs of the project at the same time
+(load average 2 to 11 on 8 cores), which raises the CPU time of each job.
+
+| Run | Settings, if not those above | Simulated | CPU (s) | Time points, accepted and rejected | Gain at 1.36 kHz (dB) |
+|---|---|---|---|---|---|
+| A | none, with one other job on the machine (load average 2) | 10 ms | 351 | 79,976 and 13,891 | -0.177 |
+| A2 | none, twice, load average 5 | 10 ms | 419, 419 | 79,976 and 13,891 | -0.177 |
+| B | none, run by `signoff sim` (CPU of the whole command) | 8.95 ms | 372 | 71,607 accepted | -0.1845 |
+| C | default solver in place of KLU | 8.95 ms | 363 | 71,613 and 12,398 | -0.1845 |
+| D | trtol 1 (`set xtrtol=1`, as ngspice chooses) | 8.95 ms | 613 | 131,492 and 36,998 | -0.1547 |
+| E | 10 µs maximum step | 8.95 ms | 398 | 67,995 and 12,381 | -0.1733 |
+| F | xtrtol 15 | 8.95 ms | 303 | 55,147 and 4,971 | -0.3230 |
+| G | xtrtol 30 | 8.95 ms | 268 | 47,631 and 2,670 | -0.2163 |
+| H | xtrtol 30, 10 µs maximum step | 8.95 ms | 255 | 43,259 and 2,685 | -0.3664 |
+
+The gain in this table is the 1.36 kHz Fourier component of the continuous v(out) over the last
+two input periods, divided by that of v(in). The gain bench's own figure samples v(out) at the end
+of each phase instead, and reads about 0.17 dB higher (run B: -0.0099 dB), and the comparisons
+below hold in both. Measured that way, trtol 1 reads 0.026 dB above trtol 7 (runs B and D) and the
+10 µs maximum step 0.013 dB above the 1 µs one (runs B and E).
+
+Run A is the measurement of record: 351 s of CPU time (6 min 0 s of wall time) for 10 ms, with
+79,976 accepted time points, about 160 in each clock period, and rst released once at 0.2 ms.
+Its gain is taken over the last two input periods before 10 ms. It misses the 5 minute budget by
+17 %. Two runs of the same deck with more jobs on the machine (A2) took the same time points and
+419 s each. With ngspice's own trtol of 1 (run D) the deck takes 613 s for 8.95 ms at the load of
+runs A2, so the settings above cut the CPU time by about 40 % and the time points by 45 % (run D)
+to 55 % (the 176,000 of the event-driven runs made before this change).
+
+Most time points of a clock period fall within 1 µs of its two edges: the clock edge, the gated
+clock into pbp_clkgen, the phase edges and the charge transfer. Of run A's 357 s of analysis
+time, 242 s went to loading the device models into the matrix and 42 s to factoring it.
+
+The same 0.6 ms run, repeated on this machine at two different times with identical iteration
+counts, took 11.8 s and 15.8 s, so a CPU figure taken among other jobs can be a third off. No
+run was made on a machine with no other job.
+
+Over the last eight input periods of every 8.95 ms run the gain of a single period still swings
+by about 0.35 dB, the two poles beating against the input (from -0.19 to +0.19 dB in the Fourier
+measure of run B, from -0.01 to +0.33 dB in the bench's sampled measure of the gain run at tt
+below). Settings are therefore compared on runs of equal length, where the swing is the same in
+each.
+
+The first cut took 878 s of CPU time and 113,240 time points for 10 ms, with the kit cells of
+pbp_ctrl at transistor level, gear integration and the 1 ns clock points.
+
+## What was tried and dropped
+
+Shorter runs of 2 ms, each from the deck of the first event-driven run, compare the clock edges,
+trtol and the integration method. Their gain is not measured, since 2 ms does not settle.
+
+| Run | Clock edges | trtol | Method | CPU (s) | Time points, accepted and rejected |
+|---|---|---|---|---|---|
+| J | 1 ns points | 1 (ngspice's choice with XSPICE) | trapezoidal | 141 | 36,296 and 7,829 |
+| K | 1 ns points | 7 | trapezoidal | 91 | 23,711 and 2,631 |
+| L | 10 ns pulse | 7 | trapezoidal | 74 | 15,759 and 2,669 |
+| M | 10 ns pulse | 7 | gear | 81 | 18,440 and 4,900 |
+
+- The 1 ns points on the clock edges were dropped. The event-driven logic reads the clock through
+  its input bridge and needs no time point on the edge, and without them the time points fell by a
+  third (runs K and L).
+- Gear integration was dropped. It needs 17 % more accepted and 84 % more rejected time points
+  than the trapezoidal rule (runs L and M).
+- trtol is kept at 7 with `set xtrtol=7`. ngspice lowers it to 1 for any circuit with an XSPICE
+  device, which costs 1.6 times the CPU time (runs B and D, J and K). The gain at trtol 7 reads
+  0.025 to 0.034 dB lower than at trtol 1 in each of the last eight periods, 0.030 dB over the
+  last two. That is 3 % of the specification's 1 dB window, and 7 is the value that every run
+  without an XSPICE device uses, the first cut's included.
+- A larger trtol was dropped. At 15 and 30 the gain moved by 0.14 and 0.03 dB, not in step with
+  the setting (runs F and G).
+- A 10 µs maximum step was dropped. It saved 5 % of the time points and moved the gain by 0.011 dB
+  (runs B and E).
+- Shorter delays in the event chain of pbp_ctrl, with every digital delay lumped into 100 ps, left
+  the accepted time points unchanged (14,854 against 14,855 in 2 ms), so the delays stay those of
+  the Liberty.
+
+## KLU against the default solver
+
+Run C repeats run B with the default solver. Both take the same time points and give the same
+gain to the fourth decimal (-0.1845 dB), so KLU is kept. Run side by side for 1.5 ms, KLU took
+52.0 s of CPU time and the default solver 60.9 s. The .noise deck of the noise bench keeps the
+default solver.
+
+## Benches on these settings
+
+CPU time of `signoff sim signoff/potbandpass.toml BENCH --corner C --samples 0 --schematic`, the
+whole command, with other jobs on the machine. Each run released rst once and never set it again.
+
+| Bench | Corner | Simulated | CPU (s) | Figure |
+|---|---|---|---|---|
+| gain | tt | 8.95 ms | 350 | gain_db -0.0099 |
+| gain | ss_cold | 8.95 ms | 290 | gain_db +0.1469 |
+| gain | ff_hot | 8.95 ms | 287 | gain_db -0.0033 |
+| thd | tt | 8.95 ms | 388 | thd_db -40.83 (stretch row, missed as expected) |
+| wake | tt | 3.5 ms | 160 | bias_settle_us 9.92, out_settle_ms 0.027 |
+| supply | tt | 1.55 ms | 96 | idd_ua 9.04 |
+| powerdown | tt | 0.55 ms | 63 | idd_na 0.457 (kit cells of pbp_ctrl at transistor level) |
+| ctrl_sequence | tt | 0.28 ms | 424 | see Control logic and clock generator |
+| ctrl_sequence | ss_cold | 0.28 ms | 224 | |
+| ctrl_sequence | ff_hot | 0.28 ms | 278 | |
+
+## Runs in a sign-off run
+
+The gain bench runs 11 times in a full sign-off run: once at each of the three corners and once
+for each of the eight mismatch samples, which run at tt only. The THD, wake and supply benches and
+the ctrl_sequence bench run once at each corner that their rows name.
 
 | Figure | Value |
 |---|---|
-| CPU time, user | 878 s (14.6 min) |
-| Wall time | 20 min 27 s |
-| Share of one core | 71% |
-| Time points | 113,240 (about 226 per clock period) |
-| Gain at 1.36 kHz, from the same run | -0.14 dB |
-
-The machine ran ten other ngspice jobs on its 8 cores at the same time, so the CPU time reads
-somewhat high. A run on an idle machine was not made.
-
-## Why it is slow
-
-Each clock period holds about 226 time points, because every clock edge, every phase edge of the
-clock generator and every charge transfer forces small steps. The kit flip-flops of pbp_ctrl need
-gear integration and clock edges given in 1 ns points (see the failure notes), which add points
-at every edge. With the trapezoidal rule and default tolerances the run took about two thirds of
-that time, but the control logic counted on the wrong edges.
-
-## What was done about it
-
-The gain and THD decks measure over two whole input periods instead of three (8.95 ms runs),
-and the wake deck runs 3.5 ms, which is enough for the settling it measures. The gain bench still
-runs 27 times in a full sign-off run, at three corners with eight mismatch samples each, so that
-run takes about an hour on 8 cores.
+| Whole CI run (`.ci/run` on a clean clone, 8 cores) | not measured on these settings yet |
