@@ -92,8 +92,10 @@ committed unit counts with an independent z-domain model, which agrees to the th
    * - R3
      - A 10 ms whole-filter transient takes 878 s of CPU against the 300 s budget.
      - medium
-     - Event-driven logic, KLU and the step settings recorded in ``doc/runtime.md``.
-     - ``doc/runtime.md``, with the run of each figure.
+     - Event-driven logic, KLU, the trapezoidal rule, plain clock edges and ``xtrtol=7``, each
+       measured in ``doc/runtime.md``.
+     - ``doc/runtime.md``, with the run of each figure. A 10 ms transient at tt still takes 351 s
+       of CPU on the schematic, 17% over the budget, and stands in ``signoff/pending``.
    * - R4
      - The stability bench copied the biquad's switch network by hand, so a change to the biquad
        would leave the phase margin measured on an old circuit.

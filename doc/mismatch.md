@@ -1,25 +1,23 @@
-# Mismatch runs
+# Gain over 8 mismatch samples
 
-The gain over eight fixed-seed mismatch samples at tt, from the sign-off run of `.ci/run` on a
-clean clone (`signoff run signoff/potbandpass.toml`, 2026-12-24). These are schematic figures,
-with mismatch drawn for every transistor and every MIM unit. `make mismatch` runs the same bench
-through `signoff sim`.
+These are simulations of the whole filter and its blocks, written by `scripts/run_corners.py --config signoff/potbandpass.toml --benches gain --samples 8 --out doc/mismatch.md` on 2026-12-24. Each block below is what `signoff sim` printed, failures included, and its last line names the cells that ran as schematic and those that ran extracted. It is a record of a design run, not a sign-off.
 
-| Sample | gain_db |
-|---|---|
-| nominal | -0.1433 |
-| 1 | -0.3892 |
-| 2 | -0.2063 |
-| 3 | -1.6312 (missed) |
-| 4 | +0.2134 |
-| 5 | +0.0231 |
-| 6 | -3.1465 (missed) |
-| 7 | -0.1875 |
-| 8 | -0.1447 |
+| Run | Exit | Row | What signoff printed |
+|---|---|---|---|
+| gain --corner tt --samples 8 -j 6 --out build/corners/gain_samples | 0 | gain_tt | met on the schematic: 0.007 dB (at least -1, at most 1) at tt |
+| gain --corner tt --samples 8 -j 6 --out build/corners/gain_samples | 0 | gain | met on the schematic: 0.007 dB (at least -1, at most 1) at tt |
+| gain --corner tt --samples 8 -j 6 --out build/corners/gain_samples | 0 | gain_mismatch | met on the schematic: 0.0157 dB (at least -1, at most 1) at tt sample 6; 8 values from -0.0058 to 0.0157 |
 
-Six samples lie within 0.4 dB of 0 dB. Samples 3 and 6 miss the +/-1 dB window because the filter
-restarts during the run (see the failure notes). An earlier design run of the same bench with a
-three-period window gave -5.38 dB for sample 3 and -5.77 dB for sample 6, and the other samples
-within -0.38 to +0.18 dB. A design run at ss_cold (`signoff sim signoff/potbandpass.toml gain
---corner ss_cold`, three-period window) gave +0.155 dB nominal and seven samples within -0.39 to
-+0.31 dB. Its eighth sample was stopped before it finished.
+## gain --corner tt --samples 8 -j 6 --out build/corners/gain_samples
+
+`signoff sim signoff/potbandpass.toml gain --corner tt --samples 8 -j 6 --out build/corners/gain_samples` (exit 0)
+
+```
+gain tt: release_ms=0.2, last_period_change_db=-0.0108, in_peak_mv=99.995, out_peak_mv=100.08, gain_db=0.007
+gain tt mismatch: release_ms=0.2, last_period_change_db=-0.0106..-0.0045(sigma 0.00204), in_peak_mv=99.964..100.02(sigma 0.0179), out_peak_mv=99.933..100.16(sigma 0.0803), gain_db=-0.0058..0.0157(sigma 0.00746)
+row gain_tt, met on the schematic: 0.007 dB (at least -1, at most 1) at tt
+row gain, met on the schematic: 0.007 dB (at least -1, at most 1) at tt
+row gain_mismatch, met on the schematic: 0.0157 dB (at least -1, at most 1) at tt sample 6; 8 values from -0.0058 to 0.0157
+Not a sign-off. Schematic of pbp_clkgen, pbp_bias, pbp_caps2, pbp_ota, pbp_tgate; runs in build/corners/gain_samples/spec
+```
+
