@@ -49,12 +49,13 @@ wire loads.
 ## Results
 
 The figures below come from `make corners` and `make mismatch` (scripts/run_corners.py, recorded
-whole in doc/corners.md and doc/mismatch.md) on 2026-12-24, and the sign-off run of `.ci/run`
-repeats the same decks with the same seeds. They are simulations in ngspice 45 of xschem leaf
-netlists with junction areas and estimated wire loads, with biquad 1 extracted from its layout
-in every whole-filter bench (gain, THD, wake-up, supply and power-down). The stability and noise
-benches use the schematic of both biquads. No figure comes from a model yet. Noise is an estimate
-from .noise combined with the crossing-point kT/C measure, because ngspice has no periodic noise
+whole in doc/corners.md and doc/mismatch.md) on 2026-12-24. The sign-off run of `.ci/run` on a
+clean clone printed the same figures the same day, and its verdict was SIGNOFF OPEN for the whole
+filter and SIGNOFF PASS for biquad 1. They are simulations in ngspice 45 of xschem leaf netlists
+with junction areas and estimated wire loads, with biquad 1 extracted from its layout in every
+whole-filter bench (gain, THD, wake-up, supply and power-down). The stability and noise benches
+use the schematic of both biquads. No figure comes from a model yet. Noise is an estimate from
+.noise combined with the crossing-point kT/C measure, because ngspice has no periodic noise
 analysis.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |

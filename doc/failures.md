@@ -103,3 +103,18 @@ each rising clk edge, over whole input periods.
   then needed the column pitch to grow from 7.2 to 7.9 um.
 - A bus that stopped short of the second compensation capacitor left its bottom plate open.
   LVS found it, and the bus now runs on to both capacitors.
+
+## Cross corners
+
+- The clock generator deck, with the kit cells of pbp_ctrl at transistor level and reltol=1e-4,
+  chgtol=1e-17 and a 20 ns maximum step, had not finished after 30 minutes at two crossings once
+  the project's settings changed from gear to KLU and the trapezoidal rule. `make crossings` runs
+  it through a configuration of its own with gear integration, where it takes about 8 minutes.
+- That deck does not include pbp_ctrl itself, so `make crossings` runs a copy that adds the
+  synthesised netlist.
+- At ff, 70 C, 1.98 V with high R and C, the slowest integrating loop (A of biquad 2) crosses at
+  250.5 kHz, below the 300 kHz that the plan gives the OTA at ss_cold, because the high MIM
+  capacitance loads it. Its phase still settles with about 15 time constants and the whole
+  filter reads +0.015 dB there, so the OTA was not changed. The item stands in signoff/pending.
+- `signoff sim CONFIG gain --corner X` also runs the eight samples of the gain_mismatch row unless
+  `--samples 0` is given. The scripts pass it for single runs.

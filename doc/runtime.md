@@ -1,8 +1,8 @@
 # Simulation time
 
 A 10 ms whole-filter transient may take at most 5 minutes of CPU time on one thread, so that the
-full sign-off run stays near 30 minutes on 8 cores. Every figure on this page comes from the
-schematic at tt (xschem leaf netlists, estimated wire loads, MIM unit arrays), run with
+full sign-off run stays near 30 minutes on 8 cores. Every figure on this page except the section on the extracted
+biquad 1 comes from the schematic at tt (xschem leaf netlists, estimated wire loads, MIM unit arrays), run with
 `/usr/bin/time -v ngspice -b run.sp` on the deck that `signoff sim signoff/potbandpass.toml gain
 --corner tt` writes, stretched where stated. CPU time is user time of the ngspice process.
 
@@ -69,6 +69,18 @@ each.
 The first cut took 878 s of CPU time and 113,240 time points for 10 ms, with the kit cells of
 pbp_ctrl at transistor level, gear integration and the 1 ns clock points.
 
+## With biquad 1 extracted
+
+Every whole-filter bench now simulates the extracted layout of biquad 1, which has one transistor
+for each finger (132 in place of the schematic's 52 instances, dummies included), the dummy
+capacitor ring and the wiring capacitance. The deck of the gain run at tt from `make corners`,
+stretched to 10 ms and run as above with other jobs on the machine (load average 2 to 7), took 769
+s of CPU time (13 min 0 s of wall time), with 80,801 accepted and 18,692 rejected time points and
+418,589 iterations. Of its 778 s of analysis time, 564 s went to loading the devices. The time
+points are within 1% of the schematic's, so the extra time is the cost of each iteration, and the
+10 ms run misses the 5 minute budget by a factor of 2.6. Its gain over the last two input periods
+reads +0.0043 dB (+0.007 dB in the 8.95 ms gain bench).
+
 ## What was tried and dropped
 
 Shorter runs of 2 ms, each from the deck of the first event-driven run, compare the clock edges,
@@ -99,6 +111,10 @@ trtol and the integration method. Their gain is not measured, since 2 ms does no
   the accepted time points unchanged (14,854 against 14,855 in 2 ms), so the delays stay those of
   the Liberty.
 
+- Looser convergence tolerances were dropped. On 2 ms of the extracted deck, vntol=1e-5 and
+  abstol=1e-11 took 80,996 iterations and 218 s of CPU time against 82,716 and 223 s with the
+  defaults, run side by side with a sign-off run on the machine.
+
 ## KLU against the default solver
 
 Run C repeats run B with the default solver. Both take the same time points and give the same
@@ -127,9 +143,23 @@ whole command, with other jobs on the machine. Each run released rst once and ne
 ## Runs in a sign-off run
 
 The gain bench runs 11 times in a full sign-off run: once at each of the three corners and once
-for each of the eight mismatch samples, which run at tt only. The THD, wake and supply benches and
-the ctrl_sequence bench run once at each corner that their rows name.
+for each of the eight mismatch samples, which run at tt only. The wake bench runs at each corner,
+and the THD, supply and power-down benches at the one corner that their rows name. The planted
+bias fault runs the power-down bench once more. The ctrl_sequence bench has no row, so the
+sign-off run leaves it out, and `make corners` runs it at every corner (doc/corners.md). Every
+whole-filter run holds the extracted biquad 1. `signoff run signoff/biquad1.toml` runs its own
+bench at the three corners, with DRC, LVS, extraction and the planted layout fault.
 
 | Figure | Value |
 |---|---|
-| Whole CI run (`.ci/run` on a clean clone, 8 cores) | not measured on these settings yet |
+| Whole CI run (`.ci/run` on a clean clone, 8 cores, 2026-12-24) | 2321 s (38.7 min), exit 0. Two other ngspice jobs of 4 minutes ran beside it for part of the time |
+| Of which `signoff run signoff/biquad1.toml` | about 8 minutes, SIGNOFF PASS |
+| Of which the spec check of `signoff run signoff/potbandpass.toml` | 1792 s, SIGNOFF OPEN |
+| CPU time of a whole sign-off run, estimated | about 170 minutes |
+
+The CPU time was not measured as a whole. The estimate adds the runs above: 12 runs of 8.95 ms
+(gain and THD) at about 690 s each, taken from the 10 ms extracted run at 769 s, three wake runs
+of 3.5 ms at about 270 s, the supply and power-down runs, the short benches and the biquad 1
+configuration. On a machine with 2 cores that is about 85 minutes of simulation, inside CI's
+2 hours but without much room. The 11 gain runs are the larger part, and they each need the
+extracted core and their full length to settle.
