@@ -7,8 +7,11 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, crossings, load  # noqa: E402
 
-class SequenceError(Exception):
+
+class SequenceError(MeasureError):
     pass
 
 
@@ -19,47 +22,6 @@ TAIL_GUARD = 1e-6
 # clk_en rises within nanoseconds of its clock edge, at ff_hot even before clk reaches half
 # the supply, so the edges that start the phases come at least this long after it.
 ENABLE_GUARD = 1e-6
-
-
-def load(path, columns):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise SequenceError(f"{path}: no such waveform file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise SequenceError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise SequenceError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if not header or header[0] != "time":
-        raise SequenceError(f"{path}: first column must be time, header is {header}")
-    if len(rows) < 2:
-        raise SequenceError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise SequenceError(f"{path}: time does not increase")
-    names = [name.lower() for name in header]
-    result = {"time": data[:, 0]}
-    for column in columns:
-        if column.lower() not in names:
-            raise SequenceError(f"{path}: no column {column}, header is {header}")
-        result[column] = data[:, names.index(column.lower())]
-    return result
-
-
-def crossings(t, v, level, rising):
-    """Interpolated times at which v crosses level in one direction."""
-    above = v > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
 
 
 def release_periods(t, en, clk, rst, vdd):
@@ -144,7 +106,7 @@ def main(argv=None):
     print(f"reading {args.wave} for {', '.join(args.copies)} at {vdd:g} V", flush=True)
     try:
         figures = measure(os.path.join(folder, args.wave), vdd, args.copies)
-    except SequenceError as error:
+    except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
