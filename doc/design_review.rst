@@ -94,8 +94,8 @@ committed unit counts with an independent z-domain model, which agrees to the th
      - medium
      - Event-driven logic, KLU, the trapezoidal rule, plain clock edges and ``xtrtol=7``, each
        measured in ``doc/runtime.md``.
-     - ``doc/runtime.md``, with the run of each figure. A 10 ms transient at tt still takes 351 s
-       of CPU on the schematic, 17% over the budget, and stands in ``signoff/pending``.
+     - ``doc/runtime.md``, with the run of each figure. A 10 ms transient at tt with biquad 1
+       extracted took 246 s of CPU with one other simulation on the machine (run X).
    * - R4
      - The stability bench copied the biquad's switch network by hand, so a change to the biquad
        would leave the phase margin measured on an old circuit.

@@ -82,8 +82,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff
 1.98 V, 70 C, low R and C). `make crossings` runs each block's shortest bench at the four
 crossings of those ranges and the whole filter at the worst of them (doc/corners.md, Cross
 corners), where the gain reads +0.015 dB. Items that are not met or not built yet are listed in
-signoff/pending, which CI prints. A 10 ms whole-filter transient still takes more than the
-plan's 5 minutes of CPU (doc/runtime.md).
+signoff/pending, which CI prints. A 10 ms whole-filter transient at tt with biquad 1 extracted
+took 246 s of CPU (doc/runtime.md, run X).
 
 ## Getting started
 

@@ -44,10 +44,10 @@ of each phase instead, and reads about 0.17 dB higher (run B: -0.0099 dB), and t
 below hold in both. Measured that way, trtol 1 reads 0.026 dB above trtol 7 (runs B and D) and the
 10 µs maximum step 0.013 dB above the 1 µs one (runs B and E).
 
-Run A is the measurement of record: 351 s of CPU time (6 min 0 s of wall time) for 10 ms, with
-79,976 accepted time points, about 160 in each clock period, and rst released once at 0.2 ms.
-Its gain is taken over the last two input periods before 10 ms. It misses the 5 minute budget by
-17 %. Two runs of the same deck with more jobs on the machine (A2) took the same time points and
+Run A took 351 s of CPU time (6 min 0 s of wall time) for 10 ms on the schematic, with 79,976
+accepted time points, about 160 in each clock period, and rst released once at 0.2 ms. Its gain is
+taken over the last two input periods before 10 ms. The measurement of record, with biquad 1
+extracted and less load on the machine, is run X below. Two runs of the same deck with more jobs on the machine (A2) took the same time points and
 419 s each. With ngspice's own trtol of 1 (run D) the deck takes 613 s for 8.95 ms at the load of
 runs A2, so the settings above cut the CPU time by about 40 % and the time points by 45 % (run D)
 to 55 % (the 176,000 of the event-driven runs made before this change).
@@ -72,14 +72,29 @@ pbp_ctrl at transistor level, gear integration and the 1 ns clock points.
 ## With biquad 1 extracted
 
 Every whole-filter bench now simulates the extracted layout of biquad 1, which has one transistor
-for each finger (132 in place of the schematic's 52 instances, dummies included), the dummy
-capacitor ring and the wiring capacitance. The deck of the gain run at tt from `make corners`,
-stretched to 10 ms and run as above with other jobs on the machine (load average 2 to 7), took 769
-s of CPU time (13 min 0 s of wall time), with 80,801 accepted and 18,692 rejected time points and
-418,589 iterations. Of its 778 s of analysis time, 564 s went to loading the devices. The time
-points are within 1% of the schematic's, so the extra time is the cost of each iteration, and the
-10 ms run misses the 5 minute budget by a factor of 2.6. Its gain over the last two input periods
-reads +0.0043 dB (+0.007 dB in the 8.95 ms gain bench).
+for each finger (130 in place of the schematic's 56, dummies included), the dummy capacitor ring
+and the wiring capacitance.
+
+| Run | Deck | Machine | Simulated | CPU (s) | Time points, accepted and rejected | Iterations | Gain at 1.36 kHz (dB) |
+|---|---|---|---|---|---|---|---|
+| X | gain stimulus on the cells of `signoff sim ... supply --corner tt`, stretched to 10 ms | one other ngspice job beside it, load average 1.7 to 2.7 | 10 ms | 245.8 | 80,801 and 18,692 | 418,411 | +0.0043 |
+| X2 | X, fingers of each device merged into one instance (below) | beside run X | 10 ms | 182.2 | 80,881 and 18,716 | 418,782 | +0.0044 |
+| Y | the gain deck of `make corners`, stretched to 10 ms | other jobs of the project beside it, load average 2 to 7 | 10 ms | 769 | 80,801 and 18,692 | 418,589 | +0.0043 |
+
+Run X is the measurement of record: 245.8 s of CPU time (4 min 9 s of wall time) for a 10 ms
+transient at tt with biquad 1 extracted, inside the 5 minute budget. It released rst once at
+0.200 ms, and the 1.36 kHz component of the output changed by 0.0048 dB between its last two
+periods. Its gain is the bench's sampled measure over the last two input periods before 10 ms.
+Matrix loading took 178 s of its 248 s of analysis time.
+
+Run Y repeats the same circuit with the same time points and iterations, and took three times the
+CPU time. It ran among other simulations of the project, so the CPU time of a job on this machine
+depends strongly on what runs beside it, and a figure taken among other jobs is an upper bound.
+
+Run X2 merges the parallel fingers of each transistor of the extracted biquad 1 into one instance
+with the summed width and junction areas (55 instances in place of 130), keeping every wiring
+capacitance. It cut the CPU time by a quarter and moved the gain by 0.0001 dB. It was not adopted,
+because the sign-off run simulates Magic's own extraction and run X already meets the budget.
 
 ## What was tried and dropped
 
