@@ -33,6 +33,16 @@ ctrl: $(CTRL)
 $(CTRL): rtl/pbp_ctrl.sv scripts/synth_ctrl.py scripts/verilog_to_spice.py
 	$(PYTHON) scripts/synth_ctrl.py
 
+# control logic bench and reset test, outside signoff, into build/logic
+.PHONY: logic
+logic: ctrl
+	$(PYTHON) benches/logic.py --out build/logic
+
+# control logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow: ctrl
+	$(PYTHON) scripts/run_flow.py
+
 # the synthesised netlist in Icarus for whole-filter transients
 cosim: $(COSIM)
 
@@ -47,6 +57,18 @@ build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || true
 	@grep -q "^pbp_biquad1 written" build/layout.log && test -s $@ || { tail -20 build/layout.log; echo "Magic did not finish the layout (build/layout.log)"; exit 1; }
 
+# picture of biquad 1 for the documents, drawn by KLayout
+.PHONY: layout-png
+layout-png: layout
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/pbp_biquad1.gds --out doc/biquad1_layout.png
+
+# datasheet and its curves, from the records of the last sign-off run of each configuration
+SIGNOFF_RUN ?= build/signoff/potbandpass
+BIQUAD1_RUN ?= build/signoff/biquad1
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --biquad1-run $(BIQUAD1_RUN) --out doc/datasheet.md
+
 # capacitor plan, written into the committed include
 capplan:
 	$(PYTHON) -m capplan --total $(TOTAL) --write cells/pbp_caps.spice
@@ -54,6 +76,14 @@ capplan:
 # whole filter at the typical corner
 typ: build
 	signoff sim $(CONFIG) gain --corner tt
+
+# real-number model at tt, its parameters from that corner's block simulations,
+# with its response copied to build/model/response.csv
+.PHONY: model
+model: netlists
+	signoff sim $(CONFIG) model --corner tt
+	@mkdir -p build/model
+	cp build/signoff/potbandpass.sim.model/spec/model/tt/response.csv build/model/response.csv
 
 # the same benches at the slow and fast corners, recorded in doc/corners.md
 corners: build

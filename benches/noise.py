@@ -10,11 +10,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from capplan import capfile, noise  # noqa: E402
+from capplan import capfile, design, noise  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CAPS = os.path.join(ROOT, "cells", "pbp_caps.spice")
 OTA_DECK = os.path.join(ROOT, "benches", "ota_noise.cir")
+SPECTRUM_POINTS = 201
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -108,6 +109,26 @@ def estimate(capacitors, temperature_c, frequency, density):
     return total, ktc.input_referred, amplifiers.input_referred
 
 
+def spectrum(capacitors, temperature_c, frequency, density, points=SPECTRUM_POINTS):
+    """Input-referred densities in V/rtHz over the OTA run's span: frequency, kT/C, OTA and total.
+
+    Each output density is divided by the gain at 1.36 kHz, as the in-band figure is, so the
+    square of the total integrates over 1.2 to 1.54 kHz to the square of noise_uv.
+    """
+    grid = np.linspace(frequency[0], frequency[-1], points)
+    gain = float(np.abs(design.transfers(capacitors, design.CENTRE_HZ)["out"]))
+    ktc = sum(noise.ktc_density(capacitors, grid, temperature_c).values())
+    amplifiers = sum(noise.ota_density(capacitors, grid, lambda f_hz: np.interp(f_hz, frequency, density)).values())
+    return grid, np.sqrt(ktc) / gain, np.sqrt(amplifiers) / gain, np.sqrt(ktc + amplifiers) / gain
+
+
+def write_spectrum(path, columns):
+    with open(path, "w") as handle:
+        handle.write("frequency_hz,ktc_nv_rthz,ota_nv_rthz,total_nv_rthz\n")
+        for frequency, *densities in zip(*columns):
+            handle.write(f"{frequency:.2f}," + ",".join(f"{value * 1e9:.4f}" for value in densities) + "\n")
+
+
 def run_ngspice(deck, folder, name):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -152,6 +173,9 @@ def main():
         print(f"ota_density_nv = {math.sqrt(np.interp(1360, frequency, density)) * 1e9:.2f}")
 
         total, ktc, amplifiers = estimate(capacitors, temperature, frequency, density)
+
+        # write the input-referred spectrum for the datasheet
+        write_spectrum(os.path.join(folder, "spectrum.csv"), spectrum(capacitors, temperature, frequency, density))
     except (NoiseBenchError, capfile.CapacitorFileError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -118,3 +118,30 @@ each rising clk edge, over whole input periods.
   filter reads +0.015 dB there, so the OTA was not changed. The item stands in signoff/pending.
 - `signoff sim CONFIG gain --corner X` also runs the eight samples of the gain_mismatch row unless
   `--samples 0` is given. The scripts pass it for single runs.
+
+## Real-number model in Verilator
+
+- Verilator 5.046 stopped with an internal error (V3Number.h:198) on the model's run of
+  assignments from the parameter table into the capacitor arrays, which its loop-rolling pass
+  folds into a loop. The model now reads each parameter through a small function, which builds.
+- Its `$sscanf` returns -1 at the end of a string instead of the count of items read, so a line
+  of the parameter file could not be checked that way. The model splits each line by hand and
+  stops with `$fatal` on an unknown, missing, repeated or garbled name or value.
+- In the OTA's DC sweep under `ngbehavior=hsa` every point falls back to gmin stepping, about
+  40 ms each, so the sweep uses 5 mV steps and the output range is read to a few millivolts.
+
+## Place and route of pbp_ctrl
+
+- With the stock clock-tree arguments, the tree builder added a dummy load with an unconnected
+  output. The flow's final image step then stopped with GUI-0111 and never exited. The flow now
+  builds the tree with `-dont_use_dummy_load`, and the flow script fails a flow that runs past
+  20 minutes.
+- A 40 um die left no room for the platform's met5 power straps (PDN-0185), so the die is 50 um.
+
+## CPU time taken among other jobs
+
+The 10 ms transient with biquad 1 extracted first measured 769 s of CPU, 2.6 times the budget,
+and the item was listed as missed. The same deck, with the same time points and iterations, took
+246 s with only one other simulation on the machine. The first figure had been taken while other
+simulations of the project kept most cores busy, which slows each job by far more than its share.
+CPU times in doc/runtime.md now state the load under which they were taken.
