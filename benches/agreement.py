@@ -3,12 +3,11 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import decks  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 
@@ -26,82 +25,6 @@ set ngbehavior=hsa
 
 class AgreementError(Exception):
     pass
-
-
-# deck assembly
-
-def subckt_names(text):
-    """Names of the subcircuits that a netlist defines."""
-    return {match.group(1).lower()
-            for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
-
-
-def strip_subckts(text, names):
-    """The netlist without the definitions of the named subcircuits."""
-    names = {name.lower() for name in names}
-    kept = []
-    skipping = None
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if skipping is None and keyword == ".subckt" and len(words) > 1 and words[1].lower() in names:
-            skipping = words[1].lower()
-            continue
-        if skipping is not None:
-            if keyword == ".ends":
-                skipping = None
-            continue
-        kept.append(line)
-    if skipping is not None:
-        raise AgreementError(f"subcircuit {skipping} has no .ends")
-    return "\n".join(kept) + "\n"
-
-
-def inline_includes(text, folder, root, defined):
-    """Each .include of a deck read into it, with the cells that signoff supplies taken out."""
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if not match:
-            lines.append(line)
-            continue
-        path = match.group(1).strip("'\"")
-        if not os.path.isabs(path):
-            base = root if os.path.exists(os.path.join(root, path)) else folder
-            path = os.path.join(base, path)
-        if not os.path.isfile(path):
-            raise AgreementError(f"included file {path} not found")
-        with open(path) as handle:
-            body = handle.read()
-        body = inline_includes(body, os.path.dirname(path), root, defined)
-        lines.append(strip_subckts(body, defined).rstrip("\n"))
-    return "\n".join(lines).replace("$ROOT", root) + "\n"
-
-
-def transistor_deck(header, netlist, root=ROOT, deck=GAIN_DECK):
-    """The gain deck of the whole filter on signoff's cells at this corner."""
-    with open(netlist) as handle:
-        defined = subckt_names(handle.read())
-    if not defined:
-        raise AgreementError(f"{netlist} defines no subcircuit")
-    with open(deck) as handle:
-        lines = handle.read().splitlines()
-    title, body = lines[0], "\n".join(lines[1:])
-    body = inline_includes(body, os.path.dirname(deck), root, defined)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
-
-
-def run_ngspice(deck, folder, name):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.MULTILINE | re.IGNORECASE):
-        raise AgreementError(f"ngspice failed on {name}.sp, see {name}.log")
-    return log
 
 
 def transistor_gain_db(path, vdd, frequency=FREQUENCY, periods=PERIODS):
@@ -144,12 +67,12 @@ def main():
         print("agreement: whole filter on transistors at 1.36 kHz", flush=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
-        run_ngspice(transistor_deck(header, netlist), folder, "gain")
+        decks.run_ngspice(decks.bench_deck(header, netlist, ROOT, GAIN_DECK), folder, "gain")
         transistor_db = transistor_gain_db(os.path.join(folder, "gain.txt"), vdd)
         print(f"transistor_gain_db = {transistor_db:.4f}")
 
         error = gain_error_db(model_db, transistor_db)
-    except (AgreementError, measure.MeasureError, model.ModelError, OSError) as error:
+    except (AgreementError, decks.DeckError, measure.MeasureError, model.ModelError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 

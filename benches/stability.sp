@@ -1,10 +1,12 @@
 potbandpass OTA loop stability
 * Each loop is broken at the OTA's inverting input by a series voltage probe and a shunt current
 * probe (Tian's double injection), which stays exact although the summing node is loaded on both
-* sides. Every loop has its own copy of the filter's biquad core (pbp_biquad_core, whose OTA
-* inverting inputs are ports) with static phases, so that one probe is active in each copy.
-* Both biquads carry the estimated wire loads of the schematic, biquad 1 included. A 1 GH
-* inductor across each integrating capacitor sets the DC level at vcm and is open from 100 Hz on.
+* sides. Every loop has its own copy of its biquad with static phases, so that one probe is active
+* in each copy. benches/stability.py writes stab_biquad1 ahead of this deck: the netlist of biquad 1
+* that signoff supplies (its extracted layout, or the schematic with estimated wire loads), with
+* the gates of its OTAs' inverting inputs on ports of their own. Biquad 2 is the schematic core
+* with its estimated wire loads. A 1 GH inductor across each integrating capacitor sets the DC
+* level at vcm and is open from 100 Hz on.
 
 * supplies
 vdd vdd 0 {vdd}
@@ -12,7 +14,7 @@ vcm vcm 0 {vdd/2}
 
 .include cells/pbp_biquad.spice
 
-* biquad core of the filter with its own bias, loop probes between a_vg/a_inn and b_vg/b_inn
+* biquad 2 core with its own bias, loop probes between a_vg/a_inn and b_vg/b_inn
 .subckt stab_core vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b
 + a_vg a_inn b_vg b_inn va cf_r cf_l b_r cc_l ci_l cq_l
 iref vdd iref 100n
@@ -24,11 +26,14 @@ ldc_a a_vg va 1e9
 ldc_b b_vg out 1e9
 .ends stab_core
 
-* first biquad, loaded by the input switch and CI of the second
+* first biquad with its own bias, loaded by the input switch and CI of the second
 .subckt stab_bq1 vdd vss vcm p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
-xcore vdd vss vcm vcm out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
-+ va cf_r cf_l b_r cc_l ci_l cq_l stab_core
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps1
+iref vdd iref 100n
+xbias vdd vss iref vss vbn vbcn vbp vbcp pbp_bias
+xbiquad vdd vss vcm vcm out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b vss vbn vbcn vbp vbcp
++ a_vg a_in va b_vg b_in stab_biquad1
+ldc_a a_vg va 1e9
+ldc_b b_vg out 1e9
 xs_next_l1 next_ci out p1d p1d_b vdd vss pbp_tgate
 xs_next_l2 next_ci vcm p2d p2d_b vdd vss pbp_tgate
 xs_next_r1 next_r vcm p1 p1_b vdd vss pbp_tgate

@@ -102,8 +102,10 @@ committed unit counts with an independent z-domain model, which agrees to the th
      - medium
      - ``pbp_biquad_core`` brings out the OTAs' inverting inputs as ports. The biquads tie them
        to their summing nodes and the stability bench opens them for its probes, so both use one
-       netlist, wire-load estimate included.
-     - The stability row at every corner.
+       netlist. For the drawn biquad 1 the bench opens the same inputs in the extracted netlist
+       that signoff supplies.
+     - The stability row at every corner, biquad 1 extracted (``tests/test_stability.py`` for
+       the opening of the extracted netlist).
    * - R5
      - ``doc/runtime.md`` counted 27 gain runs in a sign-off run where there are 11.
      - low

@@ -625,8 +625,8 @@ def render(figures, records, open_items, plots, left_out, command):
     notes = []
     if any(result.row.bench == "noise" for result in figures):
         notes.append("The noise is an estimate. ngspice has no periodic noise analysis, so the figure is the power sum of "
-                     "the OTAs' .noise density and the sampled kT/C noise of the crossing-point measure, which counts the "
-                     "OTAs' white noise twice and errs high.")
+                     "the OTAs' .noise density and the sampled kT/C noise of the crossing-point measure, with the "
+                     "capacitors measured at each corner.")
     for result in figures:
         if result.row.stretch:
             notes.append(f"{result.row.about} is the stretch row. It is printed and gates nothing"

@@ -1,0 +1,99 @@
+"""Deck assembly for the command benches"""
+
+import os
+import re
+import subprocess
+
+
+class DeckError(Exception):
+    pass
+
+
+def subckt_names(text):
+    """Names of the subcircuits that a netlist defines."""
+    return {match.group(1).lower()
+            for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def subckt_body(text, name):
+    """The lines of one subcircuit, from its .subckt line to its .ends line."""
+    lines = text.splitlines()
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            for stop in range(start + 1, len(lines)):
+                if lines[stop].split()[:1] and lines[stop].split()[0].lower() == ".ends":
+                    return lines[start:stop + 1]
+            raise DeckError(f"subcircuit {name} has no .ends")
+    raise DeckError(f"subcircuit {name} is not defined")
+
+
+def strip_subckts(text, names):
+    """The netlist without the definitions of the named subcircuits."""
+    names = {name.lower() for name in names}
+    kept = []
+    skipping = None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if skipping is None and keyword == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = words[1].lower()
+            continue
+        if skipping is not None:
+            if keyword == ".ends":
+                skipping = None
+            continue
+        kept.append(line)
+    if skipping is not None:
+        raise DeckError(f"subcircuit {skipping} has no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def inline_includes(text, folder, root, defined):
+    """Each .include of a deck read into it, with the cells that signoff supplies taken out."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        path = match.group(1).strip("'\"")
+        if not os.path.isabs(path):
+            base = root if os.path.exists(os.path.join(root, path)) else folder
+            path = os.path.join(base, path)
+        if not os.path.isfile(path):
+            raise DeckError(f"included file {path} not found")
+        with open(path) as handle:
+            body = handle.read()
+        body = inline_includes(body, os.path.dirname(path), root, defined)
+        lines.append(strip_subckts(body, defined).rstrip("\n"))
+    return "\n".join(lines).replace("$ROOT", root) + "\n"
+
+
+def bench_deck(header, netlist, root, deck, extra=""):
+    """A bench deck on signoff's cells at this corner, with extra subcircuits after them."""
+    with open(netlist) as handle:
+        defined = subckt_names(handle.read())
+    if not defined:
+        raise DeckError(f"{netlist} defines no subcircuit")
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise DeckError(f"{deck} is empty")
+    title, body = lines[0], "\n".join(lines[1:])
+    body = inline_includes(body, os.path.dirname(deck), root, defined | subckt_names(extra))
+    return f"{title}\n.include {header}\n.include {netlist}\n{extra}{body}"
+
+
+def run_ngspice(deck, folder, name):
+    """Run a deck in batch mode in its folder, and return the log."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.MULTILINE | re.IGNORECASE):
+        raise DeckError(f"ngspice failed on {name}.sp, see {name}.log")
+    return log

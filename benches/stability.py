@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""OTA loop stability on the filter's own netlists"""
+
+import os
+import re
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import decks  # noqa: E402
+
+DECK = os.path.join(ROOT, "benches", "stability.sp")
+PROBE_PORTS = ["a_vg", "a_inn", "va", "b_vg", "b_inn"]
+CONFIGURATIONS = 3
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+# inverting input of each OTA of the drawn biquad: summing node, new gate net, pair drain, tail
+INVERTING_INPUTS = [
+    ("a_vg", "a_inn", "xcore_xota_a_fb", "xcore_xota_a_tail"),
+    ("b_vg", "b_inn", "xcore_xota_b_fb", "xcore_xota_b_tail"),
+]
+
+SCHEMATIC_PROBE = """* biquad 1 schematic, inverting inputs opened, with the estimated wire loads
+.subckt stab_biquad1 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
++ vbn vbcn vbp vbcp a_vg a_inn va b_vg b_inn
+xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
++ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l pbp_biquad_core
+xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_biquad_wires
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps1
+.ends stab_biquad1
+"""
+
+
+class StabilityError(Exception):
+    pass
+
+
+def join_continuations(lines):
+    """SPICE lines with their + continuations joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def is_transistor(words):
+    return len(words) >= 6 and words[0][:1].lower() == "x" and "fet" in words[5].lower()
+
+
+def probe_extracted(lines):
+    """The flat extracted biquad 1 as stab_biquad1, its OTAs' inverting inputs on their own ports.
+
+    Every transistor whose gate is a summing node must be a finger of that OTA's inverting input,
+    between the pair's drain and the tail. Those gates move to the new net, so that a probe can
+    sit between it and the summing node, as in the schematic.
+    """
+    lines = join_continuations(lines)
+    header = lines[0].split()
+    if len(header) < 2 or header[0].lower() != ".subckt":
+        raise StabilityError("the extracted biquad 1 does not start with .subckt")
+    ports = header[2:]
+    body = lines[1:-1]
+    nets = set()
+    for line in body:
+        nets.update(line.split()[1:5])
+    for port in ("a_vg", "va", "b_vg"):
+        if port in ports or port not in nets:
+            raise StabilityError(f"net {port} is not an inner net of the extracted biquad 1")
+    for _, new, _, _ in INVERTING_INPUTS:
+        if new in nets or new in ports:
+            raise StabilityError(f"net {new} already exists in the extracted biquad 1")
+
+    moved = {new: 0 for _, new, _, _ in INVERTING_INPUTS}
+    rewritten = []
+    for line in body:
+        words = line.split()
+        if is_transistor(words):
+            for summing, new, drain, tail in INVERTING_INPUTS:
+                if words[2] == summing:
+                    if {words[1], words[3]} != {drain, tail}:
+                        raise StabilityError(f"{words[0]} has its gate on {summing} but is not an "
+                                             f"inverting-input finger ({drain}, {tail})")
+                    words[2] = new
+                    moved[new] += 1
+                    line = " ".join(words)
+        rewritten.append(line)
+    counts = set(moved.values())
+    if 0 in counts or len(counts) != 1:
+        raise StabilityError(f"inverting-input fingers found: {moved}; both OTAs need the same nonzero count")
+    if not any("cap_mim" in line for line in rewritten):
+        raise StabilityError("the extracted biquad 1 holds no MIM capacitor")
+
+    ports = ports + [port for port in PROBE_PORTS if port not in ports]
+    out = [f"* biquad 1 extracted, inverting inputs opened ({counts.pop()} fingers each)",
+           ".subckt stab_biquad1 " + " ".join(ports)]
+    return "\n".join(out + rewritten + [".ends stab_biquad1"]) + "\n"
+
+
+def probe_biquad1(netlist_text):
+    """stab_biquad1 from whichever biquad 1 the netlist holds, extracted or schematic."""
+    lines = decks.subckt_body(netlist_text, "pbp_biquad1")
+    if any(is_transistor(line.split()) for line in join_continuations(lines)):
+        return probe_extracted(lines)
+    if not any("pbp_biquad_core" in line for line in lines):
+        raise StabilityError("biquad 1 holds neither transistors nor pbp_biquad_core")
+    return SCHEMATIC_PROBE
+
+
+def read_margins(log):
+    """The margins printed by the deck: each loop's, and the worst of each configuration."""
+    loops = {}
+    for match in re.finditer(r"^(pm_[a-z]+_[a-z0-9]+|fc_[a-z]+_[a-z0-9]+|ph_[a-z]+_[a-z0-9]+)\s*=\s*(\S+)",
+                             log, re.MULTILINE):
+        loops[match.group(1)] = match.group(2)
+    worst = re.findall(r"^pm_deg = (\S+)", log, re.MULTILINE)
+    ugbw = re.findall(r"^ugbw_khz = (\S+)", log, re.MULTILINE)
+    if len(worst) != CONFIGURATIONS or len(ugbw) != 1:
+        raise StabilityError(f"expected {CONFIGURATIONS} pm_deg lines and one ugbw_khz line, "
+                             f"found {len(worst)} and {len(ugbw)}")
+    values = {}
+    try:
+        for name, text in loops.items():
+            values[name] = float(text)
+        margins = [float(text) for text in worst]
+        values["ugbw_khz"] = float(ugbw[0])
+    except ValueError as error:
+        raise StabilityError(f"unreadable figure: {error}") from error
+    if any(margin != margin for margin in margins):
+        raise StabilityError("a phase margin is not a number")
+    return values, margins
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"stability: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 1
+
+    try:
+        with open(netlist) as handle:
+            probe = probe_biquad1(handle.read())
+        print(probe.splitlines()[0], flush=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+
+        # run the loop probes
+        print("stability: loop gain of every OTA in each configuration", flush=True)
+        log = decks.run_ngspice(decks.bench_deck(header, netlist, ROOT, DECK, probe), folder, "stability")
+        values, margins = read_margins(log)
+    except (StabilityError, decks.DeckError, OSError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for margin in margins:
+        print(f"pm_deg = {margin:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -55,7 +55,7 @@ The benches are plain ngspice decks that instantiate the cells by name and take 
 
 | Bench | What it simulates | Figures |
 |---|---|---|
-| `benches/stability.sp` | Loop gain of both OTAs of each biquad with the planned capacitors of `cells/pbp_caps.spice`, pbp_tgate switches, the wire loads of the biquad netlist and the 1 pF filter load, phases held static. Tian's double injection at the inverting input. | pm_deg for integrating, hold and reset, the worst loop of each, and ugbw_khz |
+| `benches/stability.py` with `benches/stability.sp` | Loop gain of both OTAs of each biquad on the netlists that the filter runs: biquad 1 as signoff supplies it (its extracted layout in a sign-off run), biquad 2 as the schematic core with the planned capacitors of `cells/pbp_caps.spice` and its estimated wire loads, the load of the next stage and the 1 pF filter load, phases held static. Tian's double injection at the inverting input. In the extracted biquad 1 the script moves the gates of each OTA's inverting-input fingers onto a port of their own, and fails unless it finds the same nonzero number of them in both OTAs and no other gate on a summing node. | pm_deg for integrating, hold and reset, the worst loop of each, and ugbw_khz |
 | `benches/ota_noise.cir` | One OTA as a follower at vcm with its own pbp_bias, .noise from 1 to 2 kHz, written to `ota_noise.txt` (frequency, V/√Hz). A fragment without a title, models or cells. | none printed |
 | `benches/ota_design.sp` | One OTA at vcm, on a bias that feeds four OTAs as in the filter: open-loop gain through a 1 TH feedback inductor, an inverting gain of -1 with an ideal divider swept over the output, a parked OTA for leakage | idd_ota_ua, dc_gain_db, ugbw_1p_khz, range_low_mv, range_high_mv, tail_vds_mv, ota_pd_na |
 | `benches/bias_design.sp` | pbp_bias with four OTAs and 40 fF per bias line, pd released after 10 µs, 160 µs transient | bias_ua, bias_pd_na, ota4_pd_na, settle_*_us, bias_settle_us |
