@@ -48,48 +48,61 @@ wire loads.
 
 ## Results
 
-The figures below come from `make corners` and `make mismatch` (scripts/run_corners.py, recorded
-whole in doc/corners.md and doc/mismatch.md) on 2026-12-24. The sign-off run of `.ci/run` on a
-clean clone printed the same figures the same day, and its verdict was SIGNOFF OPEN for the whole
-filter and SIGNOFF PASS for biquad 1. They are simulations in ngspice 45 of xschem leaf netlists
-with junction areas and estimated wire loads, with biquad 1 extracted from its layout in every
-whole-filter bench (gain, THD, wake-up, supply and power-down). The stability and noise benches
-use the schematic of both biquads. No figure comes from a model yet. Noise is an estimate from
-.noise combined with the crossing-point kT/C measure, because ngspice has no periodic noise
-analysis.
+The figures below were printed by the sign-off run of `.ci/run` on a clean clone on 2026-12-24
+(`signoff run signoff/potbandpass.toml`, SIGNOFF PASS, and `signoff run signoff/biquad1.toml`,
+SIGNOFF PASS), and doc/datasheet.md is generated from its records. They are simulations in
+ngspice 45 of xschem leaf netlists with junction areas and estimated wire loads, with biquad 1
+extracted from its layout in every whole-filter bench (gain, -40.8, wake-up, supply, power-down,
+agreement) and in the stability bench. The noise bench uses the schematic of both biquads. The
+rejection rows come from the real-number model, with its parameters from block simulations at
+the same corner. Noise is an estimate from .noise combined with the crossing-point kT/C measure,
+because ngspice has no periodic noise analysis.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Gain at 1.36 kHz, 100 mV peak (dB) | -1 to +1 | +0.007 | +0.109 | +0.010 | gain |
-| Gain over 8 mismatch samples at tt (dB) | -1 to +1 | -0.006 to +0.016 | | | gain |
-| Input-referred noise, 1.2 to 1.54 kHz (uV rms, estimate) | at most 60 | 47.2 | 41.8 | 54.6 | noise |
-| Active supply current (uA) | at most 12 | 9.12 | | | supply |
-| Power-down current (nA) | at most 100 | | | 1.69 | powerdown |
-| Bias nodes within 2% after en (us) | at most 200 | 11.5 | 11.5 | 13.0 | wake |
-| Output within 10 mV after en (ms) | at most 4 | 0.027 | 0.027 | 0.027 | wake |
-| Worst OTA phase margin (deg) | at least 60 | 71.9 | 73.2 | 71.4 | stability |
-| THD at 300 mV peak (dB, stretch) | at most -55 | -40.8, missed | | | thd |
-| Biquad 1 alone, extracted, gain less its plan (dB) | -0.5 to +0.5 | -0.042 | +0.003 | -0.061 | biquad1 |
-| Rejection at 600 Hz and 3 kHz, model agreement | | not built | | | |
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Gain at 1.36 kHz, 100 mV peak (dB) | -1 to +1 | +0.007 | +0.109 | +0.010 | extracted biquad 1 | gain |
+| Gain over 8 mismatch samples at tt (dB) | -1 to +1 | -0.006 to +0.016 | | | extracted biquad 1 | gain |
+| Rejection at 600 Hz below the centre (dB) | at least 25 | 34.56 | 34.56 | 34.56 | model | model |
+| Rejection at 3 kHz below the centre (dB) | at least 25 | 33.81 | 33.81 | 33.81 | model | model |
+| Model against transistors at 1.36 kHz (dB) | at most 0.5 | 0.025 | 0.078 | 0.021 | model, extracted biquad 1 | agreement |
+| Input-referred noise, 1.2 to 1.54 kHz (uV rms, estimate) | at most 60 | 47.2 | 41.8 | 54.6 | schematic | noise |
+| Active supply current (uA) | at most 12 | 9.12 | | | extracted biquad 1 | supply |
+| Power-down current (nA) | at most 100 | | | 1.69 | extracted biquad 1 | powerdown |
+| Bias nodes within 2% after en (us) | at most 200 | 11.5 | 11.5 | 13.0 | extracted biquad 1 | wake |
+| Output within 10 mV after en (ms) | at most 4 | 0.027 | 0.027 | 0.027 | extracted biquad 1 | wake |
+| Worst OTA phase margin (deg) | at least 60 | 71.4 | 73.2 | 70.5 | extracted biquad 1 | stability |
+| -40.8 at 300 mV peak (dB, stretch) | at most -55 | -40.8, missed | | | extracted biquad 1 | thd |
+| Biquad 1 alone, extracted, gain less its plan (dB) | -0.5 to +0.5 | -0.042 | +0.003 | -0.061 | extracted | biquad1 |
+
+| Control logic | Limit | Figure | Bench |
+|---|---|---|---|
+| Failed checks of the RTL bench around the model | 0 | 0 | logic |
+| Unknown outputs after reset, gate level in Icarus | 0 | 0 | logic |
+| Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.374 | flow |
+| Worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.154 | flow |
+| Violations after detailed routing | 0 | 0 | flow |
 
 The biquad 1 row comes from `signoff run signoff/biquad1.toml` (doc/layout.md), whose DRC (Magic
 and the kit's KLayout deck) found no error and whose LVS matched. In every whole-filter run the
-reset of the integrators fell once, 0.2 ms after en, and never rose again, and the gain changed by
-at most 0.012 dB between the last two input periods. The THD row is a stretch row and misses, as
-the plan expects at 300 mV (the internal integrators are scaled to +10 dB).
+reset of the integrators fell once, 0.2 ms after en, and never rose again. The -40.8 row is a
+stretch row and misses, as the plan expects at 300 mV (the internal integrators are scaled to
++10 dB). The four planted faults (a missing iref clamp in pbp_bias, eleven lost units of CC in
+pbp_caps2, a reset count that wraps in pbp_ctrl and an unconnected unit capacitor in the layout of
+biquad 1) were each caught by the sign-off run.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). `make crossings` runs each block's shortest bench at the four
 crossings of those ranges and the whole filter at the worst of them (doc/corners.md, Cross
-corners), where the gain reads +0.015 dB. Items that are not met or not built yet are listed in
+corners), where the gain reads +0.015 dB. Items that are not met or not done are listed in
 signoff/pending, which CI prints. A 10 ms whole-filter transient at tt with biquad 1 extracted
-took 246 s of CPU (doc/runtime.md, run X).
+took 246 s of CPU (doc/runtime.md, run X), and the whole CI run took 15.7 minutes on 8 cores.
 
 ## Getting started
 
 You need the machine's design tools on PATH (ngspice 45 with its XSPICE code models, xschem,
-Yosys, Icarus Verilog, Magic, netgen, KLayout and `signoff`), the SKY130 kit under $PDK_ROOT, and
-Python 3 with numpy (and pytest for the tests).
+Yosys, Icarus Verilog, Verilator, Magic, netgen, KLayout, OpenROAD and `signoff`), the SKY130 kit
+under $1.69K_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, and Python 3 with numpy (pytest for the
+tests, matplotlib for the datasheet's curves).
 
 ```
 make typ     # builds the netlists and runs the whole filter at tt, printing gain_db
@@ -100,6 +113,13 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 mismatch samples, and `make crossings` runs the block benches at the cross corners. Each records
 what it prints in doc/. `make layout` draws biquad 1 into build/layout. `make capplan TOTAL=40p`
 reruns the capacitor planner and rewrites the generated include cells/pbp_caps.spice.
+
+`make model` runs the real-number model in Verilator at tt, with its parameters from that corner's
+block simulations, and writes its frequency response to build/model/response.csv. `make logic`
+runs the RTL bench of pbp_ctrl and its reset test, and `make flow` places and routes pbp_ctrl with
+the stock OpenROAD flow. `make datasheet` writes doc/datasheet.md and its curves from the records
+of the last `signoff run` of both configurations (build/signoff/potbandpass and
+build/signoff/biquad1).
 
 ## Sign-off
 
@@ -119,6 +139,9 @@ listed in signoff/pending.
 | doc/ctrl_clkgen.md | Control logic and clock generator |
 | doc/layout.md | Layout of biquad 1: floorplan, matching, DRC, LVS and its extracted gain |
 | doc/corners.md, doc/mismatch.md | Corner, cross-corner and mismatch runs, as printed |
+| doc/datasheet.md | Datasheet, generated by scripts/datasheet.py from the sign-off run |
+| doc/model.md | Real-number model: charge equations, parameters, noise and figures |
+| doc/flow.md | Place and route of pbp_ctrl: constraints, die and slack |
 | doc/design_review.rst | Findings of the design review and the run that covers each |
 | doc/failures.md | Design failures met while building, with cause and fix |
 | doc/runtime.md | CPU time of the whole-filter transients |

@@ -158,23 +158,28 @@ whole command, with other jobs on the machine. Each run released rst once and ne
 ## Runs in a sign-off run
 
 The gain bench runs 11 times in a full sign-off run: once at each of the three corners and once
-for each of the eight mismatch samples, which run at tt only. The wake bench runs at each corner,
-and the THD, supply and power-down benches at the one corner that their rows name. The planted
-bias fault runs the power-down bench once more. The ctrl_sequence bench has no row, so the
-sign-off run leaves it out, and `make corners` runs it at every corner (doc/corners.md). Every
-whole-filter run holds the extracted biquad 1. `signoff run signoff/biquad1.toml` runs its own
-bench at the three corners, with DRC, LVS, extraction and the planted layout fault.
+for each of the eight mismatch samples, which run at tt only. The agreement bench runs the gain
+deck once more at each corner beside the model, and the wake bench runs at each corner. The THD,
+supply and power-down benches run at the one corner that their rows name. The planted bias fault
+runs the power-down bench once more, and the model and logic faults their own benches. The
+ctrl_sequence bench has no row, so the sign-off run leaves it out, and `make corners` runs it at
+every corner (doc/corners.md). Every whole-filter run holds the extracted biquad 1. `signoff run
+signoff/biquad1.toml` runs its own bench at the three corners, with DRC, LVS, extraction and the
+planted layout fault.
+
+The whole CI run below was timed with `/usr/bin/time -v bash .ci/run` on a clean clone on this
+machine (8 cores), with no other simulation running. User and system time include every child
+process that the run waited for: the build, pytest, both sign-off runs and all their simulations.
 
 | Figure | Value |
 |---|---|
-| Whole CI run (`.ci/run` on a clean clone, 8 cores, 2026-12-24) | 2321 s (38.7 min), exit 0. Two other ngspice jobs of 4 minutes ran beside it for part of the time |
-| Of which `signoff run signoff/biquad1.toml` | about 8 minutes, SIGNOFF PASS |
-| Of which the spec check of `signoff run signoff/potbandpass.toml` | 1792 s, SIGNOFF OPEN |
-| CPU time of a whole sign-off run, estimated | about 170 minutes |
+| Whole CI run, wall time | 940 s (15.7 min), exit 0, SIGNOFF PASS for both configurations |
+| Whole CI run, CPU time (user and system) | 4877 s (81 min) |
+| Of which the spec check of `signoff run signoff/potbandpass.toml` | 707 s of wall time |
+| Of which the planted faults of both configurations | 51 s of wall time |
 
-The CPU time was not measured as a whole. The estimate adds the runs above: 12 runs of 8.95 ms
-(gain and THD) at about 690 s each, taken from the 10 ms extracted run at 769 s, three wake runs
-of 3.5 ms at about 270 s, the supply and power-down runs, the short benches and the biquad 1
-configuration. On a machine with 2 cores that is about 85 minutes of simulation, inside CI's
-2 hours but without much room. The 11 gain runs are the larger part, and they each need the
-extracted core and their full length to settle.
+On a machine with 2 cores the same work needs about 41 minutes, the CPU time divided by two,
+inside CI's 2 hours even if each job there ran 2.5 times slower than here. An earlier CI run of the
+same benches without the model, agreement, logic and flow benches took 2321 s of wall time on
+8 cores among other jobs of the project, which shows how much the load on the machine moves these
+figures.
