@@ -591,7 +591,8 @@ logic. You need not stop it.
 ### Wake-up sequence
 
 1. You raise en at any time. The bias starts at once, without waiting for the clock.
-2. A two-flop synchroniser enables the phases on the second rising clk edge.
+2. A two-flop synchroniser enables the phases on the second rising clk edge. If en rises while
+   clk is high, the gated clock rises with en, and that edge counts as the first.
 3. The integrators stay shorted for 8 further clock periods while the phases run, which flushes
    every switched capacitor.
 4. The reset is released at a rising clk edge, at most 11 periods (220 us) after en rises, and the
