@@ -15,12 +15,8 @@ GAIN_DECK = os.path.join(ROOT, "benches", "gain.sp")
 FREQUENCY = 1360.0
 AMPLITUDE = 0.1
 PERIODS = 2
-SPICEINIT = """set num_threads=1
-set xtrtol=7
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
+# ngspice sets trtol to 1 whenever an XSPICE device is present; keep the usual 7
+SPICEINIT = decks.SPICEINIT + "set xtrtol=7\n"
 
 
 class AgreementError(Exception):

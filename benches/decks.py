@@ -5,6 +5,13 @@ import re
 import subprocess
 
 
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+
 class DeckError(Exception):
     pass
 

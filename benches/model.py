@@ -430,7 +430,7 @@ def agreement_gain_db(folder, frequency_hz=CENTRE_HZ, amplitude_v=AMPLITUDE_V):
         params_path = os.path.join(folder, "model_params.txt")
         write_parameters(params, params_path)
         return run_model(params_path, frequency_hz, amplitude_v, folder)
-    except (noise_bench.NoiseBenchError, capfile.CapacitorFileError) as error:
+    except (noise_bench.decks.DeckError, capfile.CapacitorFileError) as error:
         raise ModelError(str(error)) from None
 
 
@@ -478,7 +478,7 @@ def main():
         print(f"model: noise run, seed {NOISE_SEED}, {NOISE_RECORD_CYCLES} cycles recorded", flush=True)
         noise = run_noise(params_path, folder, centre)
         predicted = measure_noise(params)
-    except (ModelError, noise_bench.NoiseBenchError, capfile.CapacitorFileError, OSError) as error:
+    except (ModelError, noise_bench.decks.DeckError, capfile.CapacitorFileError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

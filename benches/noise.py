@@ -4,29 +4,25 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from capplan import capfile, design, noise  # noqa: E402
+import decks  # noqa: E402
+from decks import SPICEINIT, run_ngspice  # noqa: E402,F401
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CAPS = os.path.join(ROOT, "cells", "pbp_caps.spice")
 OTA_DECK = os.path.join(ROOT, "benches", "ota_noise.cir")
 SPECTRUM_POINTS = 201
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
 # terminal driven for each capacitor, with every other port of the array grounded
 DRIVEN = {"CA": "a_vg", "CB": "b_vg", "CF": "cf_r", "CC": "cc_l", "CI": "ci_l", "CQ": "cq_l"}
 
 
-class NoiseBenchError(Exception):
+class NoiseBenchError(decks.DeckError):
     pass
 
 
@@ -129,19 +125,6 @@ def write_spectrum(path, columns):
             handle.write(f"{frequency:.2f}," + ",".join(f"{value * 1e9:.4f}" for value in densities) + "\n")
 
 
-def run_ngspice(deck, folder, name):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.MULTILINE | re.IGNORECASE):
-        raise NoiseBenchError(f"ngspice failed on {name}.sp, see {name}.log")
-    return log
-
-
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -176,7 +159,7 @@ def main():
 
         # write the input-referred spectrum for the datasheet
         write_spectrum(os.path.join(folder, "spectrum.csv"), spectrum(capacitors, temperature, frequency, density))
-    except (NoiseBenchError, capfile.CapacitorFileError, OSError) as error:
+    except (decks.DeckError, capfile.CapacitorFileError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 

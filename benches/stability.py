@@ -12,11 +12,6 @@ import decks  # noqa: E402
 DECK = os.path.join(ROOT, "benches", "stability.sp")
 PROBE_PORTS = ["a_vg", "a_inn", "va", "b_vg", "b_inn"]
 CONFIGURATIONS = 3
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 # inverting input of each OTA of the drawn biquad: summing node, new gate net, pair drain, tail
 INVERTING_INPUTS = [
@@ -151,7 +146,7 @@ def main():
             probe = probe_biquad1(handle.read())
         print(probe.splitlines()[0], flush=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
+            handle.write(decks.SPICEINIT)
 
         # run the loop probes
         print("stability: loop gain of every OTA in each configuration", flush=True)
