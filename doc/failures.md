@@ -145,3 +145,11 @@ and the item was listed as missed. The same deck, with the same time points and 
 246 s with only one other simulation on the machine. The first figure had been taken while other
 simulations of the project kept most cores busy, which slows each job by far more than its share.
 CPU times in doc/runtime.md now state the load under which they were taken.
+
+## Agreement run at the wrong trtol
+
+The first agreement run at tt had spent 5 minutes of CPU on its transistor run and was not near
+the end. The model's block runs, made first in the same folder, had rewritten .spiceinit without
+`set xtrtol=7`, so ngspice ran the whole-filter deck at trtol 1, slower and 0.03 dB off the gain
+bench. The bench now writes its own .spiceinit again just before the transistor run, and its gain
+at tt then matched the gain bench (+0.007 dB).
