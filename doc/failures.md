@@ -148,8 +148,9 @@ CPU times in doc/runtime.md now state the load under which they were taken.
 
 ## Agreement run at the wrong trtol
 
-The first agreement run at tt had spent 5 minutes of CPU on its transistor run and was not near
-the end. The model's block runs, made first in the same folder, had rewritten .spiceinit without
-`set xtrtol=7`, so ngspice ran the whole-filter deck at trtol 1, which is 1.7 times slower and reads
-0.026 dB higher (doc/runtime.md, runs B and D). The bench now writes its own .spiceinit again just before the transistor run, and its gain
-at tt then matched the gain bench (+0.007 dB).
+The first agreement run at tt took longer than the gain bench and was stopped after 5 minutes of
+CPU in its transistor run. The model's block runs, made first in the same folder, had rewritten
+.spiceinit without `set xtrtol=7`, so ngspice ran the whole-filter deck at trtol 1, which is 1.7
+times slower and reads 0.026 dB higher (doc/runtime.md, runs B and D). The bench now writes its
+own .spiceinit again just before the transistor run, and its gain at tt then matched the gain
+bench (+0.007 dB).
