@@ -25,12 +25,7 @@ class AgreementError(Exception):
 
 def transistor_gain_db(path, vdd, frequency=FREQUENCY, periods=PERIODS):
     """Gain of a whole-filter record, judged as the gain bench judges it."""
-    data = measure.load(path, ["v(in)", "v(out)", "v(clk)", "v(xdut.rst)"])
-    t, clk, vout = data["time"], data["v(clk)"], data["v(out)"]
-    measure.released_once(t, data["v(xdut.rst)"], vdd)
-    measure.settled_change_db(t, clk, vout, vdd, frequency, measure.SETTLE_DB)
-    gain, _, _ = measure.gain_db(t, clk, data["v(in)"], vout, vdd, frequency, periods)
-    return gain
+    return measure.judged_gain(path, vdd, frequency, periods)[3]
 
 
 def gain_error_db(model_db, transistor_db):

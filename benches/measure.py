@@ -246,6 +246,19 @@ def supply_average(t, clk, current, vdd, periods, start):
 
 # command line
 
+def judged_gain(path, vdd, freq, periods, settle_db=SETTLE_DB):
+    """Release time, last-period change, gain and amplitudes of a gain or THD record.
+
+    The record fails if rst rises after its release or the output has not settled.
+    """
+    data = load(path, ["v(in)", "v(out)", "v(clk)", "v(xdut.rst)"])
+    t, clk, vout = data["time"], data["v(clk)"], data["v(out)"]
+    release = released_once(t, data["v(xdut.rst)"], vdd)
+    change = settled_change_db(t, clk, vout, vdd, freq, settle_db)
+    gain, a_in, a_out = gain_db(t, clk, data["v(in)"], vout, vdd, freq, periods)
+    return data, release, change, gain, a_in, a_out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figure", choices=["gain", "thd", "wake", "supply", "powerdown"])
@@ -266,11 +279,8 @@ def main(argv=None):
 
     try:
         if args.figure in ("gain", "thd"):
-            data = load(path, ["v(in)", "v(out)", "v(clk)", "v(xdut.rst)"])
-            t, clk, vout = data["time"], data["v(clk)"], data["v(out)"]
-            release = released_once(t, data["v(xdut.rst)"], vdd)
-            change = settled_change_db(t, clk, vout, vdd, args.freq, args.settle_db)
-            gain, a_in, a_out = gain_db(t, clk, data["v(in)"], vout, vdd, args.freq, args.periods)
+            data, release, change, gain, a_in, a_out = judged_gain(path, vdd, args.freq, args.periods,
+                                                                   args.settle_db)
             print(f"release_ms = {release * 1e3:.4f}")
             print(f"last_period_change_db = {change:.4f}")
             print(f"in_peak_mv = {a_in * 1e3:.3f}")
@@ -278,7 +288,7 @@ def main(argv=None):
             if args.figure == "gain":
                 print(f"gain_db = {gain:.4f}")
             else:
-                print(f"thd_db = {thd_db(t, clk, vout, vdd, args.freq, args.periods):.2f}")
+                print(f"thd_db = {thd_db(data['time'], data['v(clk)'], data['v(out)'], vdd, args.freq, args.periods):.2f}")
         elif args.figure == "wake":
             names = ["v(xdut.vbn)", "v(xdut.vbcn)", "v(xdut.vbp)", "v(xdut.vbcp)"]
             data = load(path, ["v(en)", "v(clk)", "v(out)", "v(xdut.rst)"] + names)
