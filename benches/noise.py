@@ -134,6 +134,10 @@ def main():
     except KeyError as missing:
         print(f"noise: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 1
+    code = os.environ.get("SIGNOFF_FSEL", "0")
+    if code != "0":
+        print(f"noise: code {code} has no passband integration yet, only code 0", file=sys.stderr)
+        return 1
 
     try:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
