@@ -49,13 +49,18 @@ cosim: $(COSIM)
 $(COSIM): $(CTRL) scripts/ctrl_cosim.py scripts/liberty.py
 	$(PYTHON) scripts/ctrl_cosim.py
 
-# biquad 1 drawn in Magic, into build/layout
+# biquad 1 drawn in Magic, into build/layout, with its centroids and Magic's antenna check
+# The sign-off runs no antenna rules, so the GDS is removed unless Magic's check finds nothing.
 layout: build/layout/pbp_biquad1.gds
 
-build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl
+build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl layout/antenna.tcl
 	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || true
 	@grep -q "^pbp_biquad1 written" build/layout.log && test -s $@ || { tail -20 build/layout.log; echo "Magic did not finish the layout (build/layout.log)"; exit 1; }
+	@grep "^centroid" build/layout.log || { rm -f $@; echo "the layout printed no centroids (build/layout.log)"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl < /dev/null > build/antenna.log 2>&1 || true
+	@grep "^antenna error" build/antenna.log | head -20; grep "antenna errors:" build/antenna.log || true
+	@grep -q "^pbp_biquad1 antenna errors: 0$$" build/antenna.log || { rm -f $@; echo "Magic's antenna check failed (build/antenna.log)"; exit 1; }
 
 # picture of biquad 1 for the documents, drawn by KLayout
 .PHONY: layout-png
@@ -78,12 +83,15 @@ typ: build
 	signoff sim $(CONFIG) gain --corner tt
 
 # real-number model at tt, its parameters from that corner's block simulations,
-# with its response copied to build/model/response.csv
+# with the response of every code copied to build/model
 .PHONY: model
 model: netlists
-	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) model --corner tt --at fsel=0,1,2,3 -j 2
 	@mkdir -p build/model
-	cp build/signoff/potbandpass.sim.model/spec/model/tt/response.csv build/model/response.csv
+	cp build/signoff/potbandpass.sim.model/spec/model/tt_fsel_0.0/response.csv build/model/response.csv
+	for code in 0 1 2 3; do \
+	  cp build/signoff/potbandpass.sim.model/spec/model/tt_fsel_$$code.0/response.csv build/model/response_code$$code.csv || exit 1; \
+	done
 
 # the same benches at the slow and fast corners, recorded in doc/corners.md
 corners: build

@@ -1,8 +1,4 @@
 potbandpass bias design figures
-* Supply current of the bias cell in operation and in power-down, and the wake-up of its four
-* outputs when pd falls, loaded by four OTAs and the estimated wire loads of the filter.
-* A node has settled once it stays within 2% of its step from the parked level to the level
-* at the end of the run. The reference source is on its own supply and is not counted.
 
 * supplies and reference
 vdd vdd 0 {vdd}

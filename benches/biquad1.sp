@@ -1,9 +1,4 @@
 potbandpass biquad 1 alone, gain at 1.36 kHz, 100 mV peak
-* gain_error_db is the gain of biquad 1 from in to out over the last two whole input periods
-* (8.7 ms run, window from 7.23 ms, 7 ms after reset falls) less the gain that the capacitor
-* plan predicts. The output is taken at the end of each phase 2, where it is valid. Biquad 1 is
-* the extracted layout, the clock generator and the bias are schematics, and the controls that
-* pbp_ctrl makes come from sources with its sequence.
 
 .include build/netlist/pbp_clkgen.spice
 .include build/netlist/pbp_bias.spice
@@ -33,18 +28,29 @@ rrst_b rst_b_src rst_b 1k
 vin in_src 0 sin({vdd/2} 0.1 1.36k)
 rin in_src in 1k
 
+* bank enables of code 0, every bank engaged
+vbank bank_src 0 {vdd}
+vbank_b bank_b_src 0 0
+rbank1 bank_src bank1 1k
+rbank2 bank_src bank2 1k
+rbank3 bank_src bank3 1k
+rbank1_b bank_b_src bank1_b 1k
+rbank2_b bank_b_src bank2_b 1k
+rbank3_b bank_b_src bank3_b 1k
+
 * phases and bias
 xclkgen vdd 0 clk_gated clk_en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b pbp_clkgen
 xbias vdd 0 iref pd vbn vbcn vbp vbcp pbp_bias
 
 xdut vdd 0 vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
-+ pbp_biquad1
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b pbp_biquad1
 
 * load: the input switches and CI of biquad 2
-* The summing-side plate of CI sits on vcm, where biquad 2 holds it in both phases.
+* The summing-side plate of CI sits on vcm, where biquad 2 holds it in both phases. Its bank
+* plates join the summing nodes at code 0, so they sit on vcm too.
 xs_next_l1 next_ci out p1d p1d_b vdd 0 pbp_tgate
 xs_next_l2 next_ci vcm p2d p2d_b vdd 0 pbp_tgate
-xnext vcm vcm vcm vcm vcm vcm vcm vcm next_ci vcm pbp_caps2
+xnext vcm vcm vcm vcm vcm vcm vcm vcm next_ci vcm vcm vcm vcm vcm vcm vcm pbp_caps2
 
 .save v(in) v(out) v(rst) v(clk_gated)
 .control

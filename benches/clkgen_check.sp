@@ -12,8 +12,13 @@ rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 217u 0 217.01u {vdd} 790u {vdd} 790.01u 0)
 ren en_src en 1k
 
+* hold the code at 0 through 1 kOhm
+rfsel1 fsel1 0 1k
+rfsel0 fsel0 0 1k
+
 * place the blocks under test
-xctrl clk en pd rst rst_b clk_en clk_gated vdd_ctrl 0 pbp_ctrl
+xctrl clk en fsel1 fsel0 pd rst rst_b clk_en clk_gated bank1 bank1_b bank2 bank2_b bank3 bank3_b vdd_ctrl 0
++ pbp_ctrl
 xclkgen vdd_clkgen 0 clk_gated clk_en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b pbp_clkgen
 
 * load every phase with its transmission gates and wiring
@@ -30,6 +35,12 @@ cp2d_b p2d_b 0 100f
 cpd pd 0 50f
 crst rst 0 50f
 crst_b rst_b 0 50f
+cbank1 bank1 0 50f
+cbank1_b bank1_b 0 50f
+cbank2 bank2 0 50f
+cbank2_b bank2_b 0 50f
+cbank3 bank3 0 50f
+cbank3_b bank3_b 0 50f
 
 * tighten the charge tolerance for the kit's standard cells
 * The default chgtol of 10 fC exceeds the gate charge of a small cell, so time

@@ -16,6 +16,22 @@ class DeckError(Exception):
     pass
 
 
+def code_from_environment(environment=None):
+    """The centre-frequency code of this run, from SIGNOFF_FSEL (0 when unset).
+
+    signoff may pass a row's value as 3 or 3.0. Anything but a whole number 0 to 3 fails.
+    """
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_FSEL", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not value.is_integer() or not 0 <= value <= 3:
+        raise DeckError(f"SIGNOFF_FSEL={text!r} is not a code 0 to 3")
+    return int(value)
+
+
 def subckt_names(text):
     """Names of the subcircuits that a netlist defines."""
     return {match.group(1).lower()

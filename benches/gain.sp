@@ -1,9 +1,4 @@
 potbandpass gain at 1.36 kHz, 100 mV peak
-* gain_db is the 1.36 kHz component of the valid samples of v(out), 0.2 us before each rising
-* clk edge, over the last two whole input periods (8.95 ms run, window from 7.48 ms), divided by
-* the component of v(in) at the same instants. Reset falls 0.19 ms after en, so the window opens
-* more than five 1.45 ms envelope time constants later. The waveform file also holds
-* v(xdut.rst), so that a run whose reset rises again fails.
 
 .include cells/pbp_filter.spice
 .include cells/pbp_biquad.spice
@@ -26,13 +21,21 @@ ren en_src en 1k
 vin in_src 0 sin({vdd/2} 0.1 1.36k)
 rin in_src in 1k
 
-xdut vdd 0 en clk iref vcm in out pbp_filter
+* code through 1 kOhm
+.param fsel=0
+vfsel1 fsel1_src 0 {vdd*floor(fsel/2)}
+rfsel1 fsel1_src fsel1 1k
+vfsel0 fsel0_src 0 {vdd*(fsel-2*floor(fsel/2))}
+rfsel0 fsel0_src fsel0 1k
+
+xdut vdd 0 en fsel1 fsel0 clk iref vcm in out pbp_filter
 cload out 0 1p
 
 .save v(in) v(out) v(clk) v(xdut.rst)
 .control
 set wr_singlescale
 set wr_vecnames
+* record the valid samples and the reset for measure.py gain
 tran 1u 8.95m
 wrdata gain.txt v(in) v(out) v(clk) v(xdut.rst)
 .endc

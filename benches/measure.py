@@ -234,6 +234,42 @@ def out_settle_ms(t, en, clk, vout, vdd, band=0.010, guard=0.2e-6, tail=1e-3, ma
     return settle * 1e3, quiescent
 
 
+def retune_settle_ms(t, fsel, clk, rst, vout, vdd, band=0.010, guard=0.2e-6, tail=1e-3, margin=1e-3):
+    """Time after the code changes from which every valid sample stays within band of its final level.
+
+    fsel holds the code's bit lines, every one of which falls at the change (code 3 to 0). The
+    filter must have been released once before the change, and rst must rise once after it and
+    fall once, or no figure of the run counts. The final level is the mean of the valid samples
+    in the last millisecond. Returns (settle_ms, change_s, rerelease_s, final_v).
+    """
+    falls = [crossings(t, bit, vdd / 2, False) for bit in fsel]
+    if any(len(found) != 1 for found in falls):
+        raise MeasureError(f"every fsel bit must fall exactly once, found {[len(f) for f in falls]} falls")
+    change = min(found[0] for found in falls)
+    rst_falls = crossings(t, rst, vdd / 2, False)
+    rst_rises = crossings(t, rst, vdd / 2, True)
+    before = rst_falls[rst_falls < change]
+    if len(before) != 1 or np.any(rst_rises < change):
+        raise MeasureError(f"rst must fall once before the code changes at {change * 1e3:.4f} ms, "
+                           f"found {len(before)} falls and {np.count_nonzero(rst_rises < change)} rises")
+    rises, again = rst_rises[rst_rises > change], rst_falls[rst_falls > change]
+    if len(rises) != 1 or len(again) != 1 or again[0] < rises[0]:
+        raise MeasureError(f"rst must rise once after the code changes and fall once, found "
+                           f"{len(rises)} rises and {len(again)} falls")
+    times, samples = valid_samples(t, clk, vout, vdd, guard)
+    last = times > times[-1] - tail
+    if np.count_nonzero(last) < 10:
+        raise MeasureError("fewer than ten valid samples in the last millisecond")
+    final = samples[last].mean()
+    after = times > change
+    outside = np.nonzero(after & (np.abs(samples - final) > band))[0]
+    settle = times[outside[-1] + 1] - change if len(outside) else times[after][0] - change
+    if times[-1] - (change + settle) < margin:
+        raise MeasureError(f"settling at {settle * 1e3:.3f} ms after the change leaves less than "
+                           f"{margin * 1e3:g} ms of run after it; the output has not settled")
+    return settle * 1e3, change, again[0], final
+
+
 def supply_average(t, clk, current, vdd, periods, start):
     """Mean of current over whole clock periods from the first rising clk edge after start."""
     edges = crossings(t, clk, vdd / 2, True)
@@ -261,7 +297,7 @@ def judged_gain(path, vdd, freq, periods, settle_db=SETTLE_DB):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["gain", "thd", "wake", "supply", "powerdown"])
+    parser.add_argument("figure", choices=["gain", "thd", "wake", "supply", "powerdown", "retune"])
     parser.add_argument("file")
     parser.add_argument("--freq", type=float, default=1360.0)
     parser.add_argument("--periods", type=int, default=3)
@@ -304,6 +340,21 @@ def main(argv=None):
                                               data["v(out)"], vdd)
             print(f"out_quiescent_v = {quiescent:.5f}")
             print(f"out_settle_ms = {settle:.4f}")
+        elif args.figure == "retune":
+            data = load(path, ["v(fsel1)", "v(fsel0)", "v(clk)", "v(out)", "v(xdut.rst)"])
+            t, clk, vout = data["time"], data["v(clk)"], data["v(out)"]
+            settle, change, rerelease, final = retune_settle_ms(
+                t, [data["v(fsel1)"], data["v(fsel0)"]], clk, data["v(xdut.rst)"], vout, vdd)
+            times, samples = valid_samples(t, clk, vout, vdd, 0.2e-6)
+            period = 1.0 / args.freq
+            cycles = max(1, int(round(0.5e-3 / period)))
+            held = (times > change - cycles * period) & (times <= change)
+            passed = np.ptp(samples[held]) / 2 if np.count_nonzero(held) > 4 else float("nan")
+            print(f"change_ms = {change * 1e3:.4f}")
+            print(f"rerelease_ms = {rerelease * 1e3:.4f}")
+            print(f"tone_before_change_mv = {passed * 1e3:.2f}")
+            print(f"out_final_v = {final:.5f}")
+            print(f"settle_ms = {settle:.4f}")
         elif args.figure in ("supply", "powerdown"):
             blocks = [f"i({name})" for name in args.blocks]
             data = load(path, ["v(clk)", "i(vdd)"] + blocks)

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from capplan import capfile, design, noise  # noqa: E402
+from capplan import capfile, codes, design, noise  # noqa: E402
 import decks  # noqa: E402
 from decks import SPICEINIT, run_ngspice  # noqa: E402,F401
 
@@ -28,13 +28,19 @@ class NoiseBenchError(decks.DeckError):
 
 # capacitor measurement
 
-def capacitor_deck(header, netlist):
-    """An AC deck that measures every capacitor of both arrays at the corner, at 1 kHz."""
+def capacitor_deck(header, netlist, parts, code=0):
+    """An AC deck that measures every capacitor of both arrays at the corner and code, at 1 kHz.
+
+    The banks engaged at the code are driven with their capacitor's terminal, and the others
+    are grounded, as their series switches leave them.
+    """
     lines = ["potbandpass capacitors at the corner", f".include {header}", f".include {netlist}"]
     names = []
     for biquad in capfile.BIQUADS:
+        ports_of = list(capfile.PORTS) + capfile.bank_ports(parts[biquad])
         for cap, terminal in DRIVEN.items():
-            ports = [f"n_{biquad}_{cap}" if port == terminal else "0" for port in capfile.PORTS]
+            driven = {terminal} | {capfile.bank_node(cap, bank) for bank in codes.engaged(code)}
+            ports = [f"n_{biquad}_{cap}" if port in driven else "0" for port in ports_of]
             lines.append(f"x_{biquad}_{cap} {' '.join(ports)} pbp_caps{biquad}")
             lines.append(f"v_{biquad}_{cap} n_{biquad}_{cap} 0 dc 0 ac 1")
             names.append((biquad, cap))
@@ -66,8 +72,8 @@ def read_capacitances(text):
 
 # OTA noise
 
-def read_density(path):
-    """OTA input noise (frequency, V^2/Hz) from a wrdata file of V/rtHz."""
+def read_density(path, band_hz=design.BAND_HZ):
+    """OTA input noise (frequency, V^2/Hz) from a wrdata file of V/rtHz, covering band_hz."""
     if not os.path.isfile(path):
         raise NoiseBenchError(f"{path}: the OTA noise run wrote no file")
     rows = []
@@ -85,34 +91,35 @@ def read_density(path):
     data = np.array(rows)
     if np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
         raise NoiseBenchError(f"{path}: noise density must be positive on rising frequencies")
-    if data[0, 0] > 1200 or data[-1, 0] < 1540:
+    if data[0, 0] > band_hz[0] or data[-1, 0] < band_hz[1]:
         raise NoiseBenchError(f"{path}: noise covers {data[0, 0]:g} to {data[-1, 0]:g} Hz, "
-                              "not the 1.2 to 1.54 kHz band")
+                              f"not the {band_hz[0]:g} to {band_hz[1]:g} Hz band")
     return data[:, 0], data[:, 1] ** 2
 
 
 # estimate
 
-def estimate(capacitors, temperature_c, frequency, density):
-    """Crossing-point measure and OTA noise, power-summed, input-referred in V rms."""
-    ktc = noise.ktc_noise(capacitors, temperature_c)
+def estimate(capacitors, temperature_c, frequency, density, code=0):
+    """Crossing-point measure and OTA noise over a code's passband, power-summed, input-referred in V rms."""
+    band, centre = codes.band_hz(code), codes.centre_hz(code)
+    ktc = noise.ktc_noise(capacitors, temperature_c, band_hz=band, centre_hz=centre)
 
     def ota(f_hz):
         return np.interp(f_hz, frequency, density)
 
-    amplifiers = noise.ota_noise(capacitors, ota)
+    amplifiers = noise.ota_noise(capacitors, ota, band_hz=band, centre_hz=centre)
     total = math.sqrt(ktc.mean_square + amplifiers.mean_square) / ktc.centre_gain
     return total, ktc.input_referred, amplifiers.input_referred
 
 
-def spectrum(capacitors, temperature_c, frequency, density, points=SPECTRUM_POINTS):
+def spectrum(capacitors, temperature_c, frequency, density, code=0, points=SPECTRUM_POINTS):
     """Input-referred densities in V/rtHz over the OTA run's span: frequency, kT/C, OTA and total.
 
-    Each output density is divided by the gain at 1.36 kHz, as the in-band figure is, so the
-    square of the total integrates over 1.2 to 1.54 kHz to the square of noise_uv.
+    Each output density is divided by the gain at the code's centre, as the in-band figure is,
+    so the square of the total integrates over the code's passband to the square of noise_uv.
     """
     grid = np.linspace(frequency[0], frequency[-1], points)
-    gain = float(np.abs(design.transfers(capacitors, design.CENTRE_HZ)["out"]))
+    gain = float(np.abs(design.transfers(capacitors, codes.centre_hz(code))["out"]))
     ktc = sum(noise.ktc_density(capacitors, grid, temperature_c).values())
     amplifiers = sum(noise.ota_density(capacitors, grid, lambda f_hz: np.interp(f_hz, frequency, density)).values())
     return grid, np.sqrt(ktc) / gain, np.sqrt(amplifiers) / gain, np.sqrt(ktc + amplifiers) / gain
@@ -134,19 +141,22 @@ def main():
     except KeyError as missing:
         print(f"noise: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 1
-    code = os.environ.get("SIGNOFF_FSEL", "0")
-    if code != "0":
-        print(f"noise: code {code} has no passband integration yet, only code 0", file=sys.stderr)
+    try:
+        code = decks.code_from_environment()
+    except decks.DeckError as error:
+        print(f"noise: {error}", file=sys.stderr)
         return 1
+    band = codes.band_hz(code)
 
     try:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
 
         # measure the arrays at the corner
-        print("noise: measuring the capacitor arrays", flush=True)
-        capacitors = read_capacitances(run_ngspice(capacitor_deck(header, netlist), folder, "caps"))
-        planned = capfile.read_capacitors(CAPS).capacitors("nom")
+        print(f"noise: measuring the capacitor arrays at code {code}", flush=True)
+        plan = capfile.read_capacitors(CAPS)
+        capacitors = read_capacitances(run_ngspice(capacitor_deck(header, netlist, plan.parts, code), folder, "caps"))
+        planned = plan.capacitors("nom", code)
         ratio = capacitors[1]["CB"] / planned[1]["CB"]
         print(f"cap_scale = {ratio:.4f}")
 
@@ -156,13 +166,14 @@ def main():
             body = handle.read()
         deck = f"potbandpass OTA noise\n.include {header}\n.option sparse\n.include {netlist}\n{body}"
         run_ngspice(deck, folder, "ota_noise")
-        frequency, density = read_density(os.path.join(folder, "ota_noise.txt"))
-        print(f"ota_density_nv = {math.sqrt(np.interp(1360, frequency, density)) * 1e9:.2f}")
+        frequency, density = read_density(os.path.join(folder, "ota_noise.txt"), band)
+        print(f"ota_density_nv = {math.sqrt(np.interp(codes.centre_hz(code), frequency, density)) * 1e9:.2f}")
 
-        total, ktc, amplifiers = estimate(capacitors, temperature, frequency, density)
+        total, ktc, amplifiers = estimate(capacitors, temperature, frequency, density, code)
 
         # write the input-referred spectrum for the datasheet
-        write_spectrum(os.path.join(folder, "spectrum.csv"), spectrum(capacitors, temperature, frequency, density))
+        write_spectrum(os.path.join(folder, "spectrum.csv"),
+                       spectrum(capacitors, temperature, frequency, density, code))
     except (decks.DeckError, capfile.CapacitorFileError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,4 @@
 * OTA DC figures for the filter model, one OTA at vcm on a bias that feeds four OTAs
-* The models, the cell netlists and the parameter vdd come from the deck that includes this part.
-* ota_dc_sweep.txt holds the input and output of an inverting gain of -1, swept around vcm.
 
 * supplies and reference
 vdc_dd dc_vdd 0 {vdd}

@@ -1,8 +1,4 @@
 potbandpass OTA design figures
-* Open-loop gain, supply current and tail voltage of one OTA at vcm, its output range in an
-* inverting gain of -1, and its leakage with the bias parked as in power-down.
-* The output range is where the incremental gain of the -1 stage stays within 1% of ideal,
-* which needs an open-loop gain of about 46 dB at a feedback factor of 1/2.
 
 * supplies, each block on its own so that its current can be read
 vdd vdd 0 {vdd}

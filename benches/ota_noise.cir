@@ -1,7 +1,4 @@
 * OTA input noise, one OTA as a follower at vcm
-* The models, the cell netlists and the parameter vdd come from the deck that includes this part.
-* The bias cell is fed 100 nA as in the filter, so its own noise is counted with the OTA.
-* ota_noise.txt holds frequency and input-referred density in V/rtHz, 1 to 2 kHz.
 
 * supplies and reference
 vnoise_dd noise_vdd 0 {vdd}
@@ -19,7 +16,7 @@ cnoise_load noise_out 0 1p
 
 .control
 set num_threads=1
-noise v(noise_out) vnoise_in lin 101 1k 2k
+noise v(noise_out) vnoise_in lin 161 1k 5k
 setplot noise1
 set wr_singlescale
 wrdata ota_noise.txt inoise_spectrum

@@ -1,8 +1,4 @@
 potbandpass power-down current
-* idd_na is the vdd current of the whole filter averaged over 15 whole clock periods from
-* 0.2 ms, with en low and clk running at the pin. The reference and vcm come from their own
-* sources and are excluded. Each block is also simulated alone, in the state that power-down
-* gives it, on a supply of its own, and its current printed beside the total.
 
 .include cells/pbp_filter.spice
 .include cells/pbp_biquad.spice
@@ -29,7 +25,14 @@ ren en_src en 1k
 vin in_src 0 {vdd/2}
 rin in_src in 1k
 
-xdut vdd 0 en clk iref vcm in out pbp_filter
+* code through 1 kOhm
+.param fsel=0
+vfsel1 fsel1_src 0 {vdd*floor(fsel/2)}
+rfsel1 fsel1_src fsel1 1k
+vfsel0 fsel0_src 0 {vdd*(fsel-2*floor(fsel/2))}
+rfsel0 fsel0_src fsel0 1k
+
+xdut vdd 0 en fsel1 fsel0 clk iref vcm in out pbp_filter
 cload out 0 1p
 
 * four OTAs alone, parked as the bias generator and reset switches leave them
@@ -52,12 +55,14 @@ xclkgen_alone vdd_clkgen 0 0 0 g_p1 g_p1_b g_p1d g_p1d_b g_p2 g_p2_b g_p2d g_p2d
 * control logic alone, clk running at its pin
 vdd_ctrl vdd_ctrl 0 {vdd}
 rclk_ctrl clk_src clk_ctrl 1k
-xctrl_alone clk_ctrl 0 c_pd c_rst c_rst_b c_clk_en c_clk_gated vdd_ctrl 0 pbp_ctrl
+xctrl_alone clk_ctrl 0 0 0 c_pd c_rst c_rst_b c_clk_en c_clk_gated c_bank1 c_bank1_b c_bank2 c_bank2_b
++ c_bank3 c_bank3_b vdd_ctrl 0 pbp_ctrl
 
 .save v(clk) i(vdd) i(vdd_ota) i(vdd_bias) i(vdd_clkgen) i(vdd_ctrl)
 .control
 set wr_singlescale
 set wr_vecnames
+* record each supply current for measure.py powerdown
 tran 1u 0.55m
 wrdata powerdown.txt v(clk) i(vdd) i(vdd_ota) i(vdd_bias) i(vdd_clkgen) i(vdd_ctrl)
 .endc

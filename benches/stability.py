@@ -21,11 +21,16 @@ INVERTING_INPUTS = [
 
 SCHEMATIC_PROBE = """* biquad 1 schematic, inverting inputs opened, with the estimated wire loads
 .subckt stab_biquad1 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
-+ vbn vbcn vbp vbcp a_vg a_inn va b_vg b_inn
++ vbn vbcn vbp vbcp bank1 bank1_b bank2 bank2_b bank3 bank3_b a_vg a_inn va b_vg b_inn
 xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
-+ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l pbp_biquad_core
-xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_biquad_wires
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps1
++ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_core
+xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
++ pbp_biquad_wires
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 ci_b2
++ pbp_caps1
+xs_ci_b2 ci_b2 ci_l bank2 bank2_b vdd vss pbp_tgate
+xs_ci_p2 ci_b2 vcm bank2_b bank2 vdd vss pbp_tgate
 .ends stab_biquad1
 """
 
@@ -108,6 +113,14 @@ def probe_biquad1(netlist_text):
     return SCHEMATIC_PROBE
 
 
+def code_deck(deck, code):
+    """The stability deck with its bank enables set for another code."""
+    line = ".param stab_code=0"
+    if deck.count(line) != 1:
+        raise StabilityError(f"the stability deck must set '{line}' exactly once")
+    return deck.replace(line, f".param stab_code={code}")
+
+
 def read_margins(log):
     """The margins printed by the deck: each loop's, and the worst of each configuration."""
     loops = {}
@@ -148,16 +161,25 @@ def main():
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(decks.SPICEINIT)
 
-        # run the loop probes
-        print("stability: loop gain of every OTA in each configuration", flush=True)
-        log = decks.run_ngspice(decks.bench_deck(header, netlist, ROOT, DECK, probe), folder, "stability")
-        values, margins = read_margins(log)
+        # run the loop probes at code 0, where every bank is engaged and the feedback factor highest
+        print("stability: loop gain of every OTA in each configuration, code 0", flush=True)
+        deck = decks.bench_deck(header, netlist, ROOT, DECK, probe)
+        values, margins = read_margins(decks.run_ngspice(deck, folder, "stability"))
+
+        # run them again at code 3, every bank disengaged
+        print("stability: the same at code 3", flush=True)
+        code3 = code_deck(deck, 3)
+        values3, margins3 = read_margins(decks.run_ngspice(code3, folder, "stability_code3"))
     except (StabilityError, decks.DeckError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for name, value in values3.items():
+        print(f"code3_{name} = {value:.6g}")
+    for margin in margins3:
+        print(f"code3_pm_deg = {margin:.4f}")
     for margin in margins:
         print(f"pm_deg = {margin:.4f}")
     return 0

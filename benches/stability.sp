@@ -1,37 +1,39 @@
 potbandpass OTA loop stability
-* Each loop is broken at the OTA's inverting input by a series voltage probe and a shunt current
-* probe (Tian's double injection), which stays exact although the summing node is loaded on both
-* sides. Every loop has its own copy of its biquad with static phases, so that one probe is active
-* in each copy. benches/stability.py writes stab_biquad1 ahead of this deck: the netlist of biquad 1
-* that signoff supplies (its extracted layout, or the schematic with estimated wire loads), with
-* the gates of its OTAs' inverting inputs on ports of their own. Biquad 2 is the schematic core
-* with its estimated wire loads. A 1 GH inductor across each integrating capacitor sets the DC
-* level at vcm and is open from 100 Hz on.
 
 * supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 
+* bank enables of the code, every bank engaged at code 0 and none at code 3
+.param stab_code=0
+vbank1 bank1 0 {stab_code <= 2 ? vdd : 0}
+vbank1_b bank1_b 0 {stab_code <= 2 ? 0 : vdd}
+vbank2 bank2 0 {stab_code <= 1 ? vdd : 0}
+vbank2_b bank2_b 0 {stab_code <= 1 ? 0 : vdd}
+vbank3 bank3 0 {stab_code <= 0 ? vdd : 0}
+vbank3_b bank3_b 0 {stab_code <= 0 ? 0 : vdd}
+
 .include cells/pbp_biquad.spice
 
 * biquad 2 core with its own bias, loop probes between a_vg/a_inn and b_vg/b_inn
 .subckt stab_core vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b
-+ a_vg a_inn b_vg b_inn va cf_r cf_l b_r cc_l ci_l cq_l
++ a_vg a_inn b_vg b_inn va cf_r cf_l b_r cc_l ci_l cq_l bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
 iref vdd iref 100n
 xbias vdd vss iref vss vbn vbcn vbp vbcp pbp_bias
 xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b vss vbn vbcn vbp vbcp
-+ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l pbp_biquad_core
-xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_biquad_wires
++ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_core
+xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_wires
 ldc_a a_vg va 1e9
 ldc_b b_vg out 1e9
 .ends stab_core
 
 * first biquad with its own bias, loaded by the input switch and CI of the second
 .subckt stab_bq1 vdd vss vcm p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b
 iref vdd iref 100n
 xbias vdd vss iref vss vbn vbcn vbp vbcp pbp_bias
 xbiquad vdd vss vcm vcm out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b vss vbn vbcn vbp vbcp
-+ a_vg a_in va b_vg b_in stab_biquad1
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b a_vg a_in va b_vg b_in stab_biquad1
 ldc_a a_vg va 1e9
 ldc_b b_vg out 1e9
 xs_next_l1 next_ci out p1d p1d_b vdd vss pbp_tgate
@@ -39,38 +41,55 @@ xs_next_l2 next_ci vcm p2d p2d_b vdd vss pbp_tgate
 xs_next_r1 next_r vcm p1 p1_b vdd vss pbp_tgate
 xs_next_r2 next_r next_vg p2 p2_b vdd vss pbp_tgate
 vnext_vg next_vg vcm 0
-xnext vcm vcm vcm vcm vcm vcm next_r vcm next_ci vcm pbp_caps2
+xnext vcm vcm vcm vcm vcm vcm next_r vcm next_ci vcm vcm vcm vcm vcm vcm vcm pbp_caps2
 cw_mid out vss 30f
 .ends stab_bq1
 
 * second biquad, loaded by the filter output
 .subckt stab_bq2 vdd vss vcm p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b
 xcore vdd vss vcm vcm out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
-+ va cf_r cf_l b_r cc_l ci_l cq_l stab_core
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps2
++ va cf_r cf_l b_r cc_l ci_l cq_l bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 stab_core
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_caps2
 cload out vss 1p
 .ends stab_bq2
 
 * one copy for each loop, pins p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b
 * integrating: A in phase 1 and B in phase 2, the transfer phases
-xint_a1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd int_a1_r int_a1_f int_a1_x int_a1_x stab_bq1
-xint_b1 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd int_b1_x int_b1_x int_b1_r int_b1_f stab_bq1
-xint_a2 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd int_a2_r int_a2_f int_a2_x int_a2_x stab_bq2
-xint_b2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd int_b2_x int_b2_x int_b2_r int_b2_f stab_bq2
+xint_a1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd int_a1_r int_a1_f int_a1_x int_a1_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xint_b1 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd int_b1_x int_b1_x int_b1_r int_b1_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xint_a2 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd int_a2_r int_a2_f int_a2_x int_a2_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
+xint_b2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd int_b2_x int_b2_x int_b2_r int_b2_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
 * hold: A in phase 2 and B in phase 1, summing node on its integrating capacitor alone
-xhold_a1 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd hold_a1_r hold_a1_f hold_a1_x hold_a1_x stab_bq1
-xhold_b1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd hold_b1_x hold_b1_x hold_b1_r hold_b1_f stab_bq1
-xhold_a2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd hold_a2_r hold_a2_f hold_a2_x hold_a2_x stab_bq2
-xhold_b2 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd hold_b2_x hold_b2_x hold_b2_r hold_b2_f stab_bq2
+xhold_a1 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd hold_a1_r hold_a1_f hold_a1_x hold_a1_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xhold_b1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd hold_b1_x hold_b1_x hold_b1_r hold_b1_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xhold_a2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd hold_a2_r hold_a2_f hold_a2_x hold_a2_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
+xhold_b2 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd 0 vdd hold_b2_x hold_b2_x hold_b2_r hold_b2_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
 * reset: switch closed across the integrating capacitor, in either phase
-xrst_a1p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_a1p1_r rst_a1p1_f rst_a1p1_x rst_a1p1_x stab_bq1
-xrst_a1p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_a1p2_r rst_a1p2_f rst_a1p2_x rst_a1p2_x stab_bq1
-xrst_b1p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_b1p1_x rst_b1p1_x rst_b1p1_r rst_b1p1_f stab_bq1
-xrst_b1p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_b1p2_x rst_b1p2_x rst_b1p2_r rst_b1p2_f stab_bq1
-xrst_a2p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_a2p1_r rst_a2p1_f rst_a2p1_x rst_a2p1_x stab_bq2
-xrst_a2p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_a2p2_r rst_a2p2_f rst_a2p2_x rst_a2p2_x stab_bq2
-xrst_b2p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_b2p1_x rst_b2p1_x rst_b2p1_r rst_b2p1_f stab_bq2
-xrst_b2p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_b2p2_x rst_b2p2_x rst_b2p2_r rst_b2p2_f stab_bq2
+xrst_a1p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_a1p1_r rst_a1p1_f rst_a1p1_x rst_a1p1_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xrst_a1p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_a1p2_r rst_a1p2_f rst_a1p2_x rst_a1p2_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xrst_b1p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_b1p1_x rst_b1p1_x rst_b1p1_r rst_b1p1_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xrst_b1p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_b1p2_x rst_b1p2_x rst_b1p2_r rst_b1p2_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq1
+xrst_a2p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_a2p1_r rst_a2p1_f rst_a2p1_x rst_a2p1_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
+xrst_a2p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_a2p2_r rst_a2p2_f rst_a2p2_x rst_a2p2_x
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
+xrst_b2p1 vdd 0 vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 rst_b2p1_x rst_b2p1_x rst_b2p1_r rst_b2p1_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
+xrst_b2p2 vdd 0 vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 rst_b2p2_x rst_b2p2_x rst_b2p2_r rst_b2p2_f
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b stab_bq2
 
 * loop probes, return side to forward side
 vint_a1 int_a1_r int_a1_f dc 0 ac 1

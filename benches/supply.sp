@@ -1,6 +1,4 @@
 potbandpass active supply current
-* idd_ua is the vdd current averaged over 50 whole clock periods from 0.5 ms, after wake-up,
-* with 100 mV peak at 1.36 kHz running. The reference and vcm come from their own sources.
 
 .include cells/pbp_filter.spice
 .include cells/pbp_biquad.spice
@@ -22,13 +20,21 @@ ren en_src en 1k
 vin in_src 0 sin({vdd/2} 0.1 1.36k)
 rin in_src in 1k
 
-xdut vdd 0 en clk iref vcm in out pbp_filter
+* code through 1 kOhm
+.param fsel=0
+vfsel1 fsel1_src 0 {vdd*floor(fsel/2)}
+rfsel1 fsel1_src fsel1 1k
+vfsel0 fsel0_src 0 {vdd*(fsel-2*floor(fsel/2))}
+rfsel0 fsel0_src fsel0 1k
+
+xdut vdd 0 en fsel1 fsel0 clk iref vcm in out pbp_filter
 cload out 0 1p
 
 .save v(clk) i(vdd)
 .control
 set wr_singlescale
 set wr_vecnames
+* record the supply current for measure.py supply
 tran 1u 1.55m
 wrdata supply.txt v(clk) i(vdd)
 .endc

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from .capfile import read_capacitors, write_capacitors
+from .codes import CODES, band_hz, centre_hz, figures, plan_codes
 from .design import (BAND_HZ, BIQUADS, CAPACITORS, CENTRE_HZ, CLOCK_HZ, INTEGRATORS, PERIOD,
                      matched_biquad, response)
 from .noise import exact_total, ktc_density, ktc_noise, switched_ratios
@@ -113,6 +114,35 @@ def report(plan):
         print(f"  {label:<20}{np.sqrt(noise.mean_square) * 1e6:>14.1f}{noise.input_referred * 1e6:>16.1f}{parts}")
 
 
+def report_codes(plan, codes):
+    # print every code's counts and banks
+    print("\nCentre-frequency codes (poles exactly at 2^(k/2) times code 0's, switched capacitors fixed)")
+    print(f"  {'code':<6}{'f_k (Hz)':>10}{'CA1':>6}{'CB1':>6}{'CI1':>6}{'CA2':>6}{'CB2':>6}")
+    for code in CODES:
+        c = codes.counts[code]
+        print(f"  {code:<6}{centre_hz(code):>10.1f}{c[1]['CA']:>6}{c[1]['CB']:>6}{c[1]['CI']:>6}"
+              f"{c[2]['CA']:>6}{c[2]['CB']:>6}")
+    print(f"\n  {'part':<6}{'fixed':>7}{'bank 1':>8}{'bank 2':>8}{'bank 3':>8}")
+    for (biquad, cap), parts in codes.parts.items():
+        print(f"  {cap + str(biquad):<6}{parts[0]:>7}" + "".join(f"{n:>8}" for n in parts[1:]))
+    print("  bank 1 is engaged at codes 0 to 2, bank 2 at codes 0 and 1, bank 3 at code 0")
+
+    # print every code's response, peaks and noise
+    print("\n  code  gain at f_k  band edges (dB)   centre error  rejection low/high (dB)  "
+          "peaks A1 B1 A2 (dB)   noise 27 C / 70 C low MIM (uV)")
+    for code in CODES:
+        counts = codes.counts[code]
+        f = figures(counts, code)
+        unit = {corner: unit_capacitance(plan.unit_um, corner) for _, _, corner in CONDITIONS}
+        noise = [ktc_noise({b: {c: n * unit[corner] for c, n in caps.items()} for b, caps in counts.items()},
+                           temperature, band_hz=band_hz(code), centre_hz=centre_hz(code)).input_referred
+                 for _, temperature, corner in CONDITIONS]
+        peaks = " ".join(f"{v:6.2f}" for v in f["peaks_db"].values())
+        print(f"  {code:<6}{f['gain_db']:>+10.3f}   {f['edge_low_db']:>+7.3f} {f['edge_high_db']:>+7.3f}"
+              f"{f['centre_error_pct']:>12.3f} %{f['rejection_low_db']:>12.2f}{f['rejection_high_db']:>8.2f}"
+              f"   {peaks}   {noise[0] * 1e6:>8.1f}{noise[1] * 1e6:>8.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m capplan",
                                      description="Plan the capacitors of potbandpass.")
@@ -125,6 +155,8 @@ def main(argv=None):
     # plan and report
     plan = make_plan(args.total, args.unit)
     report(plan)
+    codes = plan_codes(plan.counts, args.total)
+    report_codes(plan, codes)
 
     # write the include and read it back
     if args.write:
@@ -133,8 +165,13 @@ def main(argv=None):
         if args.unit == UNIT_UM:
             notes.append("The unit is the smallest square with its bottom-plate parasitic under 3 % "
                          "that meets the 0.05 dB quantisation target.")
-        write_capacitors(args.write, plan.counts, args.unit, notes)
-        if read_capacitors(args.write).counts != plan.counts:
+        parts = {biquad: {cap: part for (b, cap), part in codes.parts.items() if b == biquad}
+                 for biquad in BIQUADS}
+        notes.append("Each integrating capacitor and CI1 is a fixed part and three thermometer banks, "
+                     "whose switched plate is the port <cap>_b<n>.")
+        write_capacitors(args.write, plan.counts, args.unit, notes, parts)
+        written = read_capacitors(args.write)
+        if written.counts != plan.counts or any(written.counts_at(code) != codes.counts[code] for code in CODES):
             print(f"capplan: {args.write} does not read back as planned", file=sys.stderr)
             return 1
         print(f"\nWrote {args.write}")

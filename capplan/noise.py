@@ -121,26 +121,26 @@ def band_integral(density, f_hz):
     return float(np.sum((density[1:] + density[:-1]) * np.diff(f_hz)) / 2)
 
 
-def _band_estimate(densities, capacitors, f_hz, period):
+def _band_estimate(densities, capacitors, f_hz, period, centre_hz):
     per_integrator = {name: band_integral(d, f_hz) for name, d in densities.items()}
     mean_square = sum(per_integrator.values())
-    gain = float(np.abs(transfers(capacitors, CENTRE_HZ, period)["out"]))
+    gain = float(np.abs(transfers(capacitors, centre_hz, period)["out"]))
     return NoiseEstimate(mean_square, per_integrator, np.sqrt(mean_square) / gain, gain)
 
 
-def ktc_noise(capacitors, temperature_c, band_hz=BAND_HZ, period=PERIOD):
+def ktc_noise(capacitors, temperature_c, band_hz=BAND_HZ, period=PERIOD, centre_hz=CENTRE_HZ):
     """Return the crossing-point NoiseEstimate for capacitors in farads.
 
-    The input-referred figure is sqrt(in-band mean square) / |H(1.36 kHz)|.
+    The input-referred figure is sqrt(in-band mean square) / |H(centre_hz)|.
     Pass capacitances measured at a corner to get that corner's figure.
     """
     f_hz = np.linspace(*band_hz, BAND_POINTS)
     densities = ktc_density(capacitors, f_hz, temperature_c, period)
-    return _band_estimate(densities, capacitors, f_hz, period)
+    return _band_estimate(densities, capacitors, f_hz, period, centre_hz)
 
 
-def ota_noise(capacitors, input_density, band_hz=BAND_HZ, period=PERIOD):
+def ota_noise(capacitors, input_density, band_hz=BAND_HZ, period=PERIOD, centre_hz=CENTRE_HZ):
     """Return the NoiseEstimate of the OTAs' own noise (see ota_density)."""
     f_hz = np.linspace(*band_hz, BAND_POINTS)
     densities = ota_density(capacitors, f_hz, input_density, period)
-    return _band_estimate(densities, capacitors, f_hz, period)
+    return _band_estimate(densities, capacitors, f_hz, period, centre_hz)

@@ -111,3 +111,111 @@ committed unit counts with an independent z-domain model, which agrees to the th
      - low
      - The record is corrected.
      - ``doc/runtime.md``.
+
+Review of the programmable centre frequency
+-------------------------------------------
+
+The plan of the programmable centre frequency was reviewed in the same way before the banks were
+built. The reviewer worked each code through the planner's own equations from the committed unit
+counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - Exact poles with the switched capacitors fixed do not hold the centre gain once ω0T is
+       large. Quantised, the gain at f_k is +0.04, +0.09, +0.24 and +0.50 dB at codes 0 to 3, and
+       the largest internal swing at 100 mV rises to +10.55 dB.
+     - high
+     - The planner also takes whole units off CI1 through a bank where that brings a code's gain
+       nearer 0 dB, and brings every code within 0.1 dB of 0 dB. It prints every code's counts,
+       gain, centre error, rejections, internal peaks and noise.
+     - ``tests/test_capplan.py``: every code within 0.1 dB at f_k, no internal peak more than
+       0.1 dB above code 0's largest (+10.23 dB), +0.50 dB at code 3 with every CI1 unit kept.
+       The tune_gain and tune_centre rows at every corner.
+   * - P2
+     - The 48 MOS of the bank switches raise the CPU time of a 10 ms transient, and separate
+       agreement runs at each code would add 9 more transients.
+     - medium
+     - One tune bench runs the transistors and the model at each code and prints both figures.
+       The time of a 10 ms transient is measured again with the banks in.
+     - ``doc/runtime.md``, each figure with its run.
+   * - P3
+     - The retune row could not fail. With the input at vcm the quiescent output is the same at
+       every code, so a code register that never loads after wake-up passes.
+     - medium
+     - The retune run wakes at code 3 with 100 mV at f_3 on the input and changes fsel to 0. A
+       code that never loads leaves 100 mV on the output.
+     - The retune_settle row at every corner, whose measurement fails a run in which the output
+       never settles or rst does not rise and fall once after the change
+       (``tests/test_measure.py``). The planted logic fault ctrl_code_loads_at_wake.
+   * - P4
+     - The drawn array keeps one capacitor part per column pair, so splitting CA1 and CB1 into
+       four parts each grows biquad 1 by about four columns.
+     - low
+     - Two parts of one capacitor may share a part-filled column pair where the centroids hold.
+     - pbp_biquad1.area_um2 of the biquad1 sign-off, before and after (``doc/layout.md``).
+   * - P5
+     - The code register could load at the clock edge where rst falls, so a code arriving one
+       period before the end of the count would switch a bank after the reset switches open.
+     - low
+     - Every load of the register restarts the count, so the banks switch only under reset.
+     - The logic bench checks that no bank enable changes while rst is low or at the edge where it
+       falls.
+
+Repairs found at the review of the last landing
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Test or run that covers it
+   * - The README read "-40.8" for "THD" in three places and "$1.69K_ROOT" for "$PDK_ROOT".
+     - Repaired. ``doc/failures.md`` says how it happened.
+     - Read in the README.
+   * - The logic bench's check on the model could not fail: a model whose integrators never
+       update passed it.
+     - The bench drives a 1.36 kHz, 100 mV tone through the model and checks that the output
+       carries no tone while pd or rst is high and carries it within 0.5 dB of the model's gain a
+       few milliseconds after rst falls, for each offset of en, and the same at a code change.
+     - The logic_bench row. ``doc/ctrl_clkgen.md`` names the broken model it was tried on.
+   * - The agreement compared only at 1.36 kHz, where the response is flat, and measured the
+       transistors and the model over different windows.
+     - Both sides are measured over the same window, and the agreement bench also compares the
+       response at 600 Hz and 3 kHz.
+     - The model_agreement row, and the agreement_skirts row of the project's own configuration
+       at tt.
+   * - The reset test started only with en low. With en high from time 0 the counter and rst
+       flip-flops stay unknown.
+     - ``doc/ctrl_clkgen.md`` and the datasheet state that en must be low while vdd ramps. The
+       reset test runs the en-high case too and prints its unknowns as a figure of its own.
+     - The logic bench's en_high_unknowns figure, a listed known miss in ``signoff/pending``.
+   * - The ctrl_sequence bench was not run by the sign-off because no row used it.
+     - A row of the project's own configuration holds its count of missing or extra phase pulses
+       and bank-enable mismatches to 0.
+     - The ctrl_sequence row at every corner.
+   * - The SPICE decks opened with summaries of what they measure.
+     - Each deck keeps its title line. The figure definitions are in ``doc/benches.md``.
+     - Read in the decks.
+   * - Magic's antenna check reported 150 errors on 12 metal-3 nets of biquad 1.
+     - ``make layout`` runs Magic's antenna check and fails on any error.
+     - ``make layout`` in CI.
+   * - CF's units sat 1.53 µm and CB's 0.54 µm off the array's centre, against the 1.4 µm stated.
+     - ``make layout`` prints each capacitor part's centroid offset, and ``doc/layout.md`` states
+       the printed figures.
+     - ``make layout`` in CI.
+   * - The mirror M10/M11 was drawn A then B, and the folding nodes carried unequal wiring.
+     - See ``doc/layout.md``.
+     - The biquad1 sign-off.
+   * - ``doc/layout.md`` said the stability bench used the schematic biquad 1.
+     - Corrected: it uses the extracted one.
+     - Read in ``doc/layout.md``.

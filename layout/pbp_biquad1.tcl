@@ -106,7 +106,7 @@ proc finger_cell {model w l} {
 # draw a row of fingers and its channel
 # Every net of the row has one m3 track in the channel above it, and each pin a straight m2 stub up to its track.
 set tracks [dict create]
-set summing {a_vg b_vg cf_r b_r}
+set summing {a_vg b_vg cf_r b_r ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3}
 proc track_add {net x y} {
     global tracks
     dict lappend tracks $net [list $x $y]
@@ -154,12 +154,22 @@ proc draw_row {fingers x0 ybase} {
         set x [expr {$x + [dict get $info width]}]
     }
     # order the tracks
-    # The summing nets take the top tracks above the vss track, away from every output, input and clock track.
+    # The summing nets and the bank plates that join them take the top tracks above the vss track,
+    # away from every output, input and clock track, and the bank enables the lowest tracks.
     set nets [list]
     foreach s $stubs { set n [lindex $s 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
     set rest [list]; set upper [list]
     foreach n $nets {
         if {$n in $summing} { lappend upper $n } elseif {$n ne "vss"} { lappend rest $n }
+    }
+    set rest [concat [lsearch -all -inline -regexp $rest {^bank}] [lsearch -all -inline -not -regexp $rest {^bank}]]
+
+    # Put fa and fb side by side between the first two nets of the row, which run its whole length
+    # (vdd and vbp, or vbn and the tail), so that both legs see the same neighbours.
+    set legs [lsearch -all -inline -regexp $rest {_f[ab]$}]
+    if {[llength $legs] == 2} {
+        set others [lsearch -all -inline -not -regexp $rest {_f[ab]$}]
+        set rest [concat [lindex $others 0] [lsort $legs] [lrange $others 1 end]]
     }
     set nets [concat $rest vss $upper]
     set y0 [expr {$top + 1.2}]
@@ -176,27 +186,127 @@ proc draw_row {fingers x0 ybase} {
     return [list $x [expr {$y0 + 0.8 * $k + 0.6}]]
 }
 
+# join a net of one OTA where it lies, without a trunk
+# A net in more than one row of its OTA (fa, fb, mirror) crosses the rows between on an m4 jumper
+# at the middle of its pins. fa and fb span the same length in each channel, on neighbouring
+# tracks, with their jumpers side by side, so that both legs carry the same wiring.
+set m4_shapes [list]
+proc local_net {net rows} {
+    global m4_shapes tracks
+    set partner ""
+    set side 0.0
+    if {[regexp {^(.*)_f([ab])$} $net -> ota leg]} {
+        set partner [dict get $tracks ${ota}_f[expr {$leg eq "a" ? "b" : "a"}]]
+        set side [expr {$leg eq "a" ? -0.5 : 0.5}]
+    }
+
+    # span each row over the net's pins and its partner's pins in the same channel
+    set spans [dict create]
+    dict for {y xs} $rows {
+        foreach p $partner {
+            lassign $p px py
+            if {abs($py - $y) < 4.0} { lappend xs $px }
+        }
+        dict set spans $y [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set all [concat {*}[dict values $spans]]
+    set xj [expr {([tcl::mathfunc::min {*}$all] + [tcl::mathfunc::max {*}$all]) / 2.0 + $side}]
+
+    # cross the p-channel row on m4
+    set ylist [lsort -real [dict keys $rows]]
+    set y1 [lindex $ylist 0]; set y2 [lindex $ylist end]
+    if {[llength $ylist] > 1} {
+        while {![m4_free $xj $y1 $y2]} { set xj [expr {$xj + 1.0}] }
+        lappend m4_shapes [list [expr {$xj - 0.25}] $y1 [expr {$xj + 0.25}] $y2]
+        vwire m4 $xj $y1 $y2 0.5
+        foreach y $ylist { via3 $xj $y }
+    }
+    dict for {y span} $spans {
+        lassign $span x1 x2
+        hwire m3 [expr {min($x1, $xj)}] [expr {max($x2, $xj)}] $y 0.4
+    }
+}
+proc m4_free {x y1 y2} {
+    global m4_shapes
+    foreach j $m4_shapes {
+        lassign $j a b c d
+        if {$x + 0.25 + 0.5 > $a && $x - 0.25 - 0.5 < $c && $y2 + 0.5 > $b && $y1 - 0.5 < $d} { return 0 }
+    }
+    return 1
+}
+
+# break a track beside every gate and bridge the break on m4
+# The phase, reset, power-down and bank enable nets reach only thin gates. Each gate keeps a
+# short m3 island of its own, so that no gate meets the long m3 run while metal 3 is etched.
+set gate_only {p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd bank1 bank1_b bank2 bank2_b bank3 bank3_b}
+proc broken_track {xs xt y} {
+    global m4_shapes
+    set groups [list]
+    foreach x [lsort -real $xs] {
+        if {[llength $groups] && $x - [lindex $groups end end] < 3.2} {
+            lset groups end [concat [lindex $groups end] $x]
+        } else {
+            lappend groups [list $x]
+        }
+    }
+    set ends [list]
+    foreach group $groups {
+        set x1 [expr {[lindex $group 0] - 0.7}]
+        set x2 [expr {[lindex $group end] + 0.7}]
+        rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        lappend ends [list $x1 $x2]
+    }
+    lappend ends [list [expr {$xt + 0.55}] {}]
+    foreach left [lrange $ends 0 end-1] right [lrange $ends 1 end] {
+        set a [expr {[lindex $left 1] + 0.35}]
+        set b [expr {[lindex $right 0] - 0.35}]
+        rect m3 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]
+        via3 [expr {$a - 0.6}] $y
+        via3 [expr {$a + 0.25}] $y
+        hwire m4 [expr {$a - 0.6}] [expr {$a + 0.25}] $y 0.5
+        lappend m4_shapes [list [expr {$a - 0.85}] [expr {$y - 0.25}] [expr {$a + 0.5}] [expr {$y + 0.25}]]
+        if {[lindex $right 1] ne ""} {
+            via3 [expr {$b - 0.25}] $y
+            via3 [expr {$b + 0.6}] $y
+            hwire m4 [expr {$b - 0.25}] [expr {$b + 0.6}] $y 0.5
+            lappend m4_shapes [list [expr {$b - 0.5}] [expr {$y - 0.25}] [expr {$b + 0.85}] [expr {$y + 0.25}]]
+        }
+    }
+}
+
 # run every track on to its trunk, one m2 column for each net
+# The bank enables take the trunks farthest from the summing nodes' trunks.
 proc draw_tracks {xtrunk0} {
-    global tracks trunk_x summing
+    global tracks trunk_x summing gate_only
+    set enables {bank1 bank1_b bank2 bank2_b bank3 bank3_b}
     set trunk_x [dict create]
     set k 0
     set order [concat vss $summing vcm vdd]
-    foreach net [lsort [dict keys $tracks]] { if {$net ni $order} { lappend order $net } }
-    foreach net $order {
+    foreach net [lsort [dict keys $tracks]] {
+        if {$net ni $order && $net ni $enables && ![string match ota_* $net]} { lappend order $net }
+    }
+    foreach net [concat $order $enables] {
         dict set trunk_x $net [expr {$xtrunk0 + 0.9 * $k}]
         incr k
     }
     set ys [dict create]
-    foreach net [dict keys $tracks] {
-        set xt [dict get $trunk_x $net]
+    set nets [lsort [dict keys $tracks]]
+    set locals [lsearch -all -inline $nets ota_*]
+    foreach net [concat [lsearch -all -inline -not $nets ota_*] $locals] {
         set rows [dict create]
         foreach p [dict get $tracks $net] {
             lassign $p x y
             dict lappend rows $y $x
         }
+        if {$net in $locals} {
+            local_net $net $rows
+            continue
+        }
+        set xt [dict get $trunk_x $net]
         dict for {y xs} $rows {
-            hwire m3 [tcl::mathfunc::min {*}$xs] $xt $y 0.4
+            if {$net in $gate_only} { broken_track $xs $xt $y } else {
+                hwire m3 [tcl::mathfunc::min {*}$xs] $xt $y 0.4
+            }
             via2 $xt $y
             dict lappend ys $net $y
         }
@@ -220,10 +330,11 @@ set psw  [finger_cell sky130_fd_pr__pfet_01v8 2 0.15]
 set unit [kit_cell mim_unit sky130_fd_pr__cap_mim_m3_1 {w 4 l 4}]
 set comp [kit_cell mim_comp sky130_fd_pr__cap_mim_m3_1 {w 27 l 27}]
 
-# list the n-channel and p-channel rows of one OTA, each finger as {cell source gate drain body}
+# list the n-channel row and the two p-channel rows of one OTA, each finger as {cell source gate drain body}
 # The input pair is interdigitated between dummies with the tail source split on either side,
-# the current sources M4 and M5 alternate ABBA between dummies, and the mirror M10 and M11
-# sits between dummies.
+# and the mirror M10 and M11 sits between dummies. The current sources M4 and M5 alternate
+# ABBA between dummies in the lower p row and BAAB in the upper one, so the two rows share
+# one centroid.
 proc ota_rows {p inn out} {
     global nin ntl pcs pcas ncas nmir npd
     set fa ${p}_fa; set fb ${p}_fb; set tail ${p}_tail; set mir ${p}_mirror
@@ -241,9 +352,10 @@ proc ota_rows {p inn out} {
         [list [list $ncas $na vbcn $mir vss] [list $ncas $nb vbcn $out vss] \
         $dm [list $nmir vss $mir $na vss] [list $nmir vss $mir $nb vss] $dm \
         [list $npd vss pd $out vss]]]
-    set p_row [concat [list $dp] [lrepeat 5 $m4 $m5 $m5 $m4] [list $dp \
+    set p_lower [concat [list $dp] [lrepeat 2 $m4 $m5 $m5 $m4] [list $m4 $m5 $dp]]
+    set p_upper [concat [list $dp] [lrepeat 2 $m5 $m4 $m4 $m5] [list $m5 $m4 $dp \
         [list $pcas $fa vbcp $mir vdd] [list $pcas $fb vbcp $out vdd]]]
-    return [list $n_row $p_row]
+    return [list $n_row $p_lower $p_upper]
 }
 
 # list the switch row, each gate as its n and p finger
@@ -253,62 +365,122 @@ set switches {
     {ci_l in p1d p1d_b} {ci_l vcm p2d p2d_b} {cq_l vcm p1d p1d_b} {cq_l out p2d p2d_b}
     {a_vg va rst rst_b} {b_vg out rst rst_b}
 }
-set switch_row [list]
-foreach s $switches {
-    lassign $s a b ctl ctlb
-    lappend switch_row [list $nsw $b $ctl $a vss] [list $psw $a $ctlb $b vdd]
+proc gate_row {gates} {
+    global nsw psw
+    set row [list]
+    foreach s $gates {
+        lassign $s a b ctl ctlb
+        lappend row [list $nsw $b $ctl $a vss] [list $psw $a $ctlb $b vdd]
+    }
+    return $row
 }
+set switch_row [gate_row $switches]
+
+# list the bank switches, a series gate to the summing node and a shorting gate to the output for each bank
+set banks {
+    {ca_b1 a_vg bank1 bank1_b} {ca_b1 va bank1_b bank1} {ca_b2 a_vg bank2 bank2_b} {ca_b2 va bank2_b bank2}
+    {ca_b3 a_vg bank3 bank3_b} {ca_b3 va bank3_b bank3} {ci_b2 ci_l bank2 bank2_b} {ci_b2 vcm bank2_b bank2}
+    {cb_b1 b_vg bank1 bank1_b} {cb_b1 out bank1_b bank1} {cb_b2 b_vg bank2 bank2_b} {cb_b2 out bank2_b bank2}
+    {cb_b3 b_vg bank3 bank3_b} {cb_b3 out bank3_b bank3}
+}
+set bank_row [gate_row $banks]
 
 # draw the transistor rows
 # The rows sit between the bottom and the top buses of the array, so that no track meets a bus.
 set bus_pitch 1.8
-set top_buses {a_vg b_vg cf_r b_r}
-set bottom_buses {vss va out cf_l cc_l ci_l cq_l}
+set top_buses {a_vg b_vg cf_r b_r ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3}
+set bottom_buses {vss va out cf_l cc_l ci_l cq_l ci_b2}
 set ay0 [expr {[llength $bottom_buses] * $bus_pitch + 7.0}]
 
 load pbp_biquad1 -silent
 set y [expr {$ay0 + 1.0}]
 set xmax 0.0
-foreach row [concat [list $switch_row] [ota_rows ota_a a_vg va] [ota_rows ota_b b_vg out]] {
+foreach row [concat [list $switch_row] [ota_rows ota_a a_vg va] [ota_rows ota_b b_vg out] [list $bank_row]] {
     lassign [draw_row $row 0.0 [expr {$y + 1.0}]] xend y
     set xmax [expr {max($xmax, $xend)}]
 }
+set stack_top $y
 set xtrunk0 [expr {$xmax + 2.0}]
 set ys [draw_tracks $xtrunk0]
 set xtrunk_end [expr {$xtrunk0 + 0.9 * [dict size $trunk_x]}]
 
 # plan the capacitor array
-# Each column holds one capacitor. The columns of a capacitor lie in pairs about the centre
-# column, and the units of a part-filled column sit in the rows turned by 180 degrees from its
-# partner's, so every centroid lies within 1.4 um of the centre. CB and CA alternate outwards.
+# Every part of a capacitor (a fixed part or a bank) has its own columns, placed in pairs
+# about the centre column, so that each part keeps its own centroid at the centre. CB and CA
+# alternate outwards. A part of an odd count has one pair whose columns differ by a unit,
+# placed near the centre, and a second pair, so that its rows can balance.
 set pitch_x 7.9
 set pitch_y 5.8
 set rows 19
-# name, top plate, bottom plate, units on the left and on the right of the centre
-set caps {
-    CI {b_r ci_l}  CQ {b_r cq_l}  CF {cf_r cf_l}  CC {b_r cc_l}
-    CA {a_vg va}   CB {b_vg out}
+# part, top plate, bottom plate
+set parts {
+    CI {b_r ci_l}  CI_B2 {b_r ci_b2}  CQ {b_r cq_l}  CF {cf_r cf_l}  CC {b_r cc_l}
+    CA {a_vg va}  CA_B1 {ca_b1 va}  CA_B2 {ca_b2 va}  CA_B3 {ca_b3 va}
+    CB {b_vg out}  CB_B1 {cb_b1 out}  CB_B2 {cb_b2 out}  CB_B3 {cb_b3 out}
 }
+# part and its units on the left and on the right, pair by pair outwards
 set side {
-    {CQ 3 3} {CF 13 12} {CC 17 17}
-    {CB 19 19} {CA 16 16} {CB 19 19} {CA 16 16} {CB 19 19} {CA 16 16}
-    {CB 19 19} {CA 16 16} {CB 19 19} {CA 16 16} {CB 13 12}
+    {CF 7 6} {CA_B2 8 7} {CB 13 12} {CA 9 8} {CI 9 9} {CQ 3 3} {CF 6 6} {CC 17 17}
+    {CB 12 12} {CA 19 19} {CB 14 14} {CA_B2 7 7} {CB_B1 13 13} {CA_B1 14 14}
+    {CB_B2 19 19} {CA_B3 19 19} {CB_B2 6 6} {CA_B3 5 5} {CB_B3 19 19} {CB_B3 12 12}
 }
 set ncol [expr {2 * [llength $side] + 1}]
 set center [llength $side]
-set columns [dict create $center [list CI 19]]
+set columns [dict create $center [list CI_B2 1]]
 set k 1
 foreach s $side {
-    lassign $s cap left right
-    dict set columns [expr {$center - $k}] [list $cap $left]
-    dict set columns [expr {$center + $k}] [list $cap $right]
+    lassign $s part left right
+    dict set columns [expr {$center - $k}] [list $part $left]
+    dict set columns [expr {$center + $k}] [list $part $right]
     incr k
+}
+
+# choose the first row of every column
+# A part's columns are filled from the row that brings its row centroid nearest the middle
+# row, searched over every start of every column, preferring starts near the column's middle.
+set first_row [dict create]
+foreach part [dict keys $parts] {
+    set cols [list]
+    set units 0
+    dict for {c spec} $columns {
+        lassign $spec p n
+        if {$p eq $part} { lappend cols [list $c $n]; incr units $n }
+    }
+    # sums of 2 * (start + (n - 1) / 2) * n, against (rows - 1) * units
+    set reach [dict create 0 [list 0 {}]]
+    foreach cn $cols {
+        lassign $cn c n
+        set next [dict create]
+        dict for {sum best} $reach {
+            lassign $best cost starts
+            for {set s 0} {$s <= $rows - $n} {incr s} {
+                set total [expr {$sum + (2 * $s + $n - 1) * $n}]
+                set penalty [expr {$cost + abs(2 * $s + $n - $rows)}]
+                if {![dict exists $next $total] || [lindex [dict get $next $total] 0] > $penalty} {
+                    dict set next $total [list $penalty [concat $starts $s]]
+                }
+            }
+        }
+        set reach $next
+    }
+    set goal [expr {($rows - 1) * $units}]
+    set pick ""
+    dict for {sum best} $reach {
+        set key [list [expr {abs($sum - $goal)}] [lindex $best 0]]
+        if {$pick eq "" || [lindex $key 0] < [lindex $pick 0] ||
+            ([lindex $key 0] == [lindex $pick 0] && [lindex $key 1] < [lindex $pick 1])} {
+            set pick [concat $key [list [lindex $best 1]]]
+        }
+    }
+    foreach cn $cols s [lindex $pick 2] { dict set first_row [lindex $cn 0] $s }
 }
 
 # measure the unit about its origin
 set m4 [dict get $unit metal4]
 set top_plate [bbox [lrange [lsort -real -index 0 -increasing $m4] 0 3]]
 set m3box [bbox [dict get $unit metal3]]
+lassign [bbox [dict get $unit mimcap]] cx1 cy1 cx2 cy2
+set plate_dx [expr {($cx1 + $cx2) / 2.0}]
 
 set ax0 [expr {$xtrunk_end + 12.0}]
 proc unit_xy {col row} {
@@ -316,22 +488,44 @@ proc unit_xy {col row} {
     return [list [expr {$ax0 + ($col + 1) * $pitch_x}] [expr {$ay0 + ($row + 1) * $pitch_y}]]
 }
 
-# mirror every other column
+# mirror the columns about the centre column and alternate them on each side
 # Neighbouring columns then face each other with their top plates or with their bottom plates,
-# so a summing node never runs beside the other integrator's output.
-proc flip {col} { return [expr {$col % 2 == 0 ? 1 : -1}] }
+# so a summing node never runs beside the other integrator's output. The unit's plate sits
+# 0.73 um off its cell centre, and the mirror image keeps that offset out of each pair's centroid.
+proc flip {col} {
+    global center
+    set k [expr {$col - $center}]
+    if {$k == 0} { return 1 }
+    return [expr {($k > 0 ? 1 : -1) * (abs($k) % 2 ? -1 : 1)}]
+}
 proc at {col x dx} { return [expr {$x + [flip $col] * $dx}] }
 
-# fill the places, rows -1 and 19 and columns -1 and 29 being the ring
+# fill the places, the outer rows and columns being the ring
 set cell_of [dict create]
 for {set c -1} {$c <= $ncol} {incr c} {
     for {set r -1} {$r <= $rows} {incr r} { dict set cell_of $c,$r dummy }
 }
 dict for {c spec} $columns {
-    lassign $spec cap n
-    set r0 [expr {($rows - $n) / 2}]
-    if {$c > $center} { set r0 [expr {$rows - $n - $r0}] }
-    for {set r $r0} {$r < $r0 + $n} {incr r} { dict set cell_of $c,$r $cap }
+    lassign $spec part n
+    set r0 [dict get $first_row $c]
+    for {set r $r0} {$r < $r0 + $n} {incr r} { dict set cell_of $c,$r $part }
+}
+
+# print every part's centroid against the centre of the array
+lassign [unit_xy $center [expr {($rows - 1) / 2}]] xmid ymid
+foreach part [dict keys $parts] {
+    set sx 0.0; set sy 0.0; set n 0
+    dict for {place p} $cell_of {
+        if {$p ne $part} { continue }
+        lassign [split $place ,] c r
+        lassign [unit_xy $c $r] x y
+        set sx [expr {$sx + [at $c $x $plate_dx] - $xmid}]
+        set sy [expr {$sy + $y - $ymid}]
+        incr n
+    }
+    set dx [expr {round(100.0 * $sx / $n) / 100.0 + 0.0}]
+    set dy [expr {round(100.0 * $sy / $n) / 100.0 + 0.0}]
+    puts [format "centroid %-6s %3d units  dx %+.2f um  dy %+.2f um" $part $n $dx $dy]
 }
 
 # place the units
@@ -361,25 +555,28 @@ for {set c -1} {$c <= $ncol} {incr c} {
 }
 
 # draw the buses
-# The compensation capacitors sit under the core, so the buses of their nets run on to them.
+# The compensation capacitors sit beside the array, so the buses of their nets run on to them.
+lassign [bbox [dict get $comp metal3]] kx1 ky1 kx2 ky2
 set xa_right [expr {$ax0 + ($ncol + 1.5) * $pitch_x}]
-set xa_left [dict create va 0.0 out 0.0 vss 0.0]
+set xk0 [expr {$xa_right + 6.0 - $kx1}]
+set xk_end [expr {$xk0 + $kx2 + 1.0}]
+set xa_far [dict create va $xk_end out $xk_end vss $xk_end]
 set bus_y [dict create]
 set k 0
 foreach net $bottom_buses {
     dict set bus_y $net [expr {$ay0 - 0.5 * $pitch_y - 3.0 - $k * $bus_pitch}]
     incr k
 }
-set ytop [expr {$ay0 + ($rows + 1.5) * $pitch_y + 3.0}]
+set ytop [expr {max($ay0 + ($rows + 1.5) * $pitch_y, $stack_top) + 3.0}]
 set k 0
 foreach net $top_buses {
     dict set bus_y $net [expr {$ytop + $k * $bus_pitch}]
     incr k
 }
 dict for {net y} $bus_y {
-    set x1 [dict get $trunk_x $net]
-    if {[dict exists $xa_left $net]} { set x1 [dict get $xa_left $net] }
-    hwire m4 $x1 $xa_right $y 1.4
+    set x2 $xa_right
+    if {[dict exists $xa_far $net]} { set x2 [dict get $xa_far $net] }
+    hwire m4 [dict get $trunk_x $net] $x2 $y 1.4
     via3 [dict get $trunk_x $net] $y
     via2 [dict get $trunk_x $net] $y
     dict lappend ys $net $y
@@ -394,7 +591,7 @@ foreach c [list -1 $ncol] {
 # join each column's top plates and bottom plates on m4 and lead them out on m5 to their buses
 dict for {c spec} $columns {
     lassign $spec cap n
-    lassign [dict get $caps $cap] top bottom
+    lassign [dict get $parts $cap] top bottom
     set used [list]
     for {set r 0} {$r < $rows} {incr r} { if {[dict get $cell_of $c,$r] eq $cap} { lappend used $r } }
     set rlo [lindex $used 0]; set rhi [lindex $used end]
@@ -413,21 +610,26 @@ dict for {c spec} $columns {
     via4 $xb [dict get $bus_y $bottom]
 }
 
-# place the compensation capacitors under the core, top plate to the OTA output
-lassign [bbox [dict get $comp metal3]] kx1 ky1 kx2 ky2
+# stack the compensation capacitors beside the array above the buses, top plate to the OTA output
+# The upper one leads its top plate out to the left, so that its riser passes beside the lower one.
 set cm4 [lsort -real -index 0 -increasing [dict get $comp metal4]]
 set ktop [bbox [lrange $cm4 0 3]]
-set ybus_low [dict get $bus_y [lindex $bottom_buses end]]
 set k 0
 foreach net {va out} {
-    set x [expr {2.0 - $kx1 + $k * ($kx2 - $kx1 + 6.0)}]
-    set y [expr {$ybus_low - 6.0 - $ky2}]
+    set x $xk0
+    set y [expr {[dict get $bus_y vss] + 4.0 - $ky1 + $k * ($ky2 - $ky1 + 6.0)}]
     place mim_comp $x $y
-    # lead the top plate out past the bottom plate
-    set xt [expr {$x + [lindex $ktop 0] + 1.5}]
-    rect m4 [expr {$xt - 0.8}] [expr {$y + [lindex $ktop 3] - 0.5}] [expr {$xt + 0.8}] [expr {$y + $ky2 + 1.5}]
-    via4 $xt [expr {$y + $ky2 + 1.0}]
-    vwire m5 $xt [expr {$y + $ky2 + 1.0}] [dict get $bus_y $net] 1.6
+    if {$k == 0} {
+        set xt [expr {$x + [lindex $ktop 0] + 1.5}]
+        set yt [expr {$y + $ky2 + 1.0}]
+        rect m4 [expr {$xt - 0.8}] [expr {$y + [lindex $ktop 3] - 0.5}] [expr {$xt + 0.8}] [expr {$yt + 0.5}]
+    } else {
+        set xt [expr {$x + $kx1 - 3.0}]
+        set yt $y
+        rect m4 [expr {$xt - 0.8}] [expr {$yt - 0.8}] [expr {$x + [lindex $ktop 0] + 0.5}] [expr {$yt + 0.8}]
+    }
+    via4 $xt $yt
+    vwire m5 $xt $yt [dict get $bus_y $net] 1.6
     via4 $xt [dict get $bus_y $net]
     # widen the bottom-plate contact for its via
     set xb [expr {$x + $kx2 - 0.59}]
@@ -443,7 +645,8 @@ dict for {net list} $ys {
     set xt [dict get $trunk_x $net]
     vwire m2 $xt [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list] 0.4
 }
-set ports {vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp}
+set ports {vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
+    bank1 bank1_b bank2 bank2_b bank3 bank3_b}
 set k 1
 foreach net $ports {
     set xt [dict get $trunk_x $net]

@@ -5,6 +5,9 @@ module pbp_filter_model (
     input  logic clk_en,  // phases run only while high
     input  logic pd,      // power-down: every OTA output parked at 0 V
     input  logic rst,     // every integrating capacitor shorted
+    input  logic bank1,   // bank 1 of CA, CB and CI1 engaged (codes 0 to 2)
+    input  logic bank2,   // bank 2 engaged (codes 0 and 1)
+    input  logic bank3,   // bank 3 engaged (code 0)
     input  real  vin,     // absolute input voltage in V
     output real  vout     // absolute output voltage in V
 );
@@ -16,17 +19,20 @@ module pbp_filter_model (
     // Nominal cap_mim_m3_1 unit of the plan, 4 um square (2.0 fF/um^2, 0.15 um growth)
     localparam real UNIT_F = 2.0e-15 * 4.15 * 4.15;
 
-    localparam int NAME_COUNT = 21;
+    localparam int NAME_COUNT = 36;
     localparam string NAMES [NAME_COUNT] = '{
         "vdd", "vcm", "temperature_c", "clock_hz",
-        "ca1", "cb1", "cf1", "cc1", "ci1", "cq1",
-        "ca2", "cb2", "cf2", "cc2", "ci2", "cq2",
+        "ca1_fix", "ca1_b1", "ca1_b2", "ca1_b3", "cb1_fix", "cb1_b1", "cb1_b2", "cb1_b3",
+        "cf1", "cc1", "ci1_fix", "ci1_b1", "ci1_b2", "ci1_b3", "cq1",
+        "ca2_fix", "ca2_b1", "ca2_b2", "ca2_b3", "cb2_fix", "cb2_b1", "cb2_b2", "cb2_b3",
+        "cf2", "cc2", "ci2", "cq2",
         "ota_gain_db", "ota_offset_v", "ota_out_low_v", "ota_out_high_v", "ota_noise_v_rthz"
     };
 
     // parameters
     real value [string];
     real vcm, vdd, temperature_c, clock_hz;
+    real ca_part [2][4], cb_part [2][4], ci_part [2][4];
     real ca [2], cb [2], cf [2], cc [2], ci [2], cq [2];
     real gain, offset, out_low, out_high, ota_noise_v_rthz;
     real kt, ota_sigma;
@@ -40,6 +46,8 @@ module pbp_filter_model (
 
     bit loaded = 1'b0;
     logic clk_last = 1'b0;
+    logic [3:1] banks_last;
+    int bank_errors = 0;
 
     // Set the tt values of the committed plan (40 pF, 4 um unit) and the OTA bench
     function automatic void set_nominal();
@@ -47,14 +55,29 @@ module pbp_filter_model (
         value["vcm"] = 0.9;
         value["temperature_c"] = 27.0;
         value["clock_hz"] = 50.0e3;
-        value["ca1"] = 160 * UNIT_F;
-        value["cb1"] = 215 * UNIT_F;
+        value["ca1_fix"] = 55 * UNIT_F;
+        value["ca1_b1"] = 28 * UNIT_F;
+        value["ca1_b2"] = 29 * UNIT_F;
+        value["ca1_b3"] = 48 * UNIT_F;
+        value["cb1_fix"] = 77 * UNIT_F;
+        value["cb1_b1"] = 26 * UNIT_F;
+        value["cb1_b2"] = 50 * UNIT_F;
+        value["cb1_b3"] = 62 * UNIT_F;
         value["cf1"] = 25 * UNIT_F;
         value["cc1"] = 34 * UNIT_F;
-        value["ci1"] = 19 * UNIT_F;
+        value["ci1_fix"] = 18 * UNIT_F;
+        value["ci1_b1"] = 0.0;
+        value["ci1_b2"] = 1 * UNIT_F;
+        value["ci1_b3"] = 0.0;
         value["cq1"] = 6 * UNIT_F;
-        value["ca2"] = 218 * UNIT_F;
-        value["cb2"] = 332 * UNIT_F;
+        value["ca2_fix"] = 81 * UNIT_F;
+        value["ca2_b1"] = 32 * UNIT_F;
+        value["ca2_b2"] = 40 * UNIT_F;
+        value["ca2_b3"] = 65 * UNIT_F;
+        value["cb2_fix"] = 110 * UNIT_F;
+        value["cb2_b1"] = 49 * UNIT_F;
+        value["cb2_b2"] = 76 * UNIT_F;
+        value["cb2_b3"] = 97 * UNIT_F;
         value["cf2"] = 116 * UNIT_F;
         value["cc2"] = 22 * UNIT_F;
         value["ci2"] = 7 * UNIT_F;
@@ -178,10 +201,18 @@ module pbp_filter_model (
         vcm = parameter_value("vcm");
         temperature_c = parameter_value("temperature_c");
         clock_hz = parameter_value("clock_hz");
-        ca[0] = parameter_value("ca1"); cb[0] = parameter_value("cb1"); cf[0] = parameter_value("cf1");
-        cc[0] = parameter_value("cc1"); ci[0] = parameter_value("ci1"); cq[0] = parameter_value("cq1");
-        ca[1] = parameter_value("ca2"); cb[1] = parameter_value("cb2"); cf[1] = parameter_value("cf2");
-        cc[1] = parameter_value("cc2"); ci[1] = parameter_value("ci2"); cq[1] = parameter_value("cq2");
+        for (int q = 0; q < 2; q++) begin
+            for (int part = 0; part < 4; part++) begin
+                ca_part[q][part] = parameter_value(part_name("ca", q, part));
+                cb_part[q][part] = parameter_value(part_name("cb", q, part));
+                ci_part[q][part] = 0.0;
+            end
+            cf[q] = parameter_value($sformatf("cf%0d", q + 1));
+            cc[q] = parameter_value($sformatf("cc%0d", q + 1));
+            cq[q] = parameter_value($sformatf("cq%0d", q + 1));
+        end
+        for (int part = 0; part < 4; part++) ci_part[0][part] = parameter_value(part_name("ci", 0, part));
+        ci_part[1][0] = parameter_value("ci2");
         gain = 10.0 ** (parameter_value("ota_gain_db") / 20.0);
         offset = parameter_value("ota_offset_v");
         out_low = parameter_value("ota_out_low_v") - vcm;
@@ -192,9 +223,13 @@ module pbp_filter_model (
         check(vdd > 0.0 && vcm > 0.0 && vcm < vdd, "vcm must lie between 0 and vdd");
         check(temperature_c > -ZERO_CELSIUS, "temperature_c is below absolute zero");
         check(clock_hz > 0.0, "clock_hz must be positive");
-        for (int q = 0; q < 2; q++)
-            check(ca[q] > 0.0 && cb[q] > 0.0 && cf[q] > 0.0 && cc[q] > 0.0 && ci[q] > 0.0 && cq[q] > 0.0,
-                  "every capacitance must be positive");
+        for (int q = 0; q < 2; q++) begin
+            check(ca_part[q][0] > 0.0 && cb_part[q][0] > 0.0 && ci_part[q][0] > 0.0 && cf[q] > 0.0
+                  && cc[q] > 0.0 && cq[q] > 0.0, "every fixed capacitance must be positive");
+            for (int part = 1; part < 4; part++)
+                check(ca_part[q][part] >= 0.0 && cb_part[q][part] >= 0.0 && ci_part[q][part] >= 0.0,
+                      "a bank capacitance must not be negative");
+        end
         check(gain > 1.0, "ota_gain_db must be above 0 dB");
         check(out_low < 0.0 && out_high > 0.0 && parameter_value("ota_out_low_v") >= 0.0
               && parameter_value("ota_out_high_v") <= vdd, "the OTA output range must hold vcm and lie within 0 to vdd");
@@ -213,7 +248,28 @@ module pbp_filter_model (
         for (int q = 0; q < 2; q++) begin
             va[q] = 0.0; vb[q] = 0.0; sa[q] = 0.0; sb[q] = 0.0;
         end
+        banks_last = {bank3, bank2, bank1};
+        engage(banks_last);
         loaded = 1'b1;
+    endfunction
+
+    function automatic string part_name(string cap, int q, int part);
+        return part == 0 ? $sformatf("%s%0d_fix", cap, q + 1) : $sformatf("%s%0d_b%0d", cap, q + 1, part);
+    endfunction
+
+    // Sum each banked capacitor from its fixed part and the engaged banks
+    function automatic void engage(logic [3:1] banks);
+        for (int q = 0; q < 2; q++) begin
+            ca[q] = ca_part[q][0];
+            cb[q] = cb_part[q][0];
+            ci[q] = ci_part[q][0];
+            for (int part = 1; part < 4; part++)
+                if (banks[part] === 1'b1) begin
+                    ca[q] += ca_part[q][part];
+                    cb[q] += cb_part[q][part];
+                    ci[q] += ci_part[q][part];
+                end
+        end
     endfunction
 
     // Draw a standard normal sample (splitmix64 and Box-Muller)
@@ -296,8 +352,20 @@ module pbp_filter_model (
     end
 
     // Step the charge equations once a phase
-    always @(clk or pd or rst or clk_en) begin
+    always @(clk or pd or rst or clk_en or bank1 or bank2 or bank3) begin
         if (!loaded) load();
+
+        // follow the banks, which only move while rst holds every capacitor shorted
+        if ({bank3, bank2, bank1} !== banks_last) begin
+            if (rst === 1'b0 && !$isunknown(banks_last)) begin
+                bank_errors++;
+                $error("pbp_filter_model: banks changed from %b to %b while rst is low",
+                       banks_last, {bank3, bank2, bank1});
+            end
+            banks_last = {bank3, bank2, bank1};
+            engage(banks_last);
+        end
+
         if (pd)
             park_all();
         else if (rst)

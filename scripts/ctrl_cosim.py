@@ -3,13 +3,13 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import liberty  # noqa: E402
+import verilog_to_spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PREFIX = "sky130_fd_sc_hd__"
@@ -21,10 +21,9 @@ CORNERS = [
     ("tt", "tt_025C_1v80", None),
 ]
 
-# Vector order of the wrapper, most significant bit first
-INPUTS = ["en", "clk"]
-OUTPUTS = ["pd", "rst", "rst_b", "clk_en", "clk_gated"]
-INVERTED = {"pd", "rst"}
+# Outputs that are high in power-down leave the wrapper inverted, because d_cosim holds
+# every output at 0 through the operating point.
+INVERTED = {"pd", "rst", "bank1", "bank2", "bank3"}
 
 # Bench edges are 10 ns from 0 to 100 %, 6 ns from 20 to 80 %, beyond every table's last index.
 PIN_TRANSITION_NS = 6.0
@@ -32,64 +31,126 @@ PIN_TRANSITION_NS = 6.0
 # A slow input edge can give a fast inverter a negative delay, which XSPICE can't take.
 MIN_DELAY_NS = 0.001
 
+ARC_KINDS = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
 
 class CosimError(Exception):
     pass
 
 
 def read_netlist(path):
-    """Instances of the synthesised netlist as (cell, {pin: net})."""
+    """Ports with their single-bit pins, and instances as (cell, {pin: node}) with assigns merged."""
     if not path.is_file():
         raise CosimError(f"{path} not found; run scripts/synth_ctrl.py first")
-    text = path.read_text()
+    try:
+        _, port_pins, aliases, found = verilog_to_spice.parse_module(path.read_text(), path.name)
+        pins = [pin for _, bits in port_pins for pin in bits]
+        find = verilog_to_spice.resolve_aliases(set(pins), aliases)
+    except verilog_to_spice.NetlistError as error:
+        raise CosimError(str(error)) from None
     instances = []
-    for cell, body in re.findall(r"\b(sky130_fd_sc_hd__\w+)\s+\S+\s*\((.*?)\);", text, re.S):
-        pins = dict(re.findall(r"\.(\w+)\(\s*([\w\[\]]+)\s*\)", body))
-        if not pins:
-            raise CosimError(f"{path.name}: instance of {cell} has no pins")
-        instances.append((cell[len(PREFIX):], pins))
-    if not instances:
-        raise CosimError(f"{path.name}: no kit cell instances")
-    return instances
+    for cell, _, connections in found:
+        if not cell.startswith(PREFIX):
+            raise CosimError(f"{path.name}: {cell} is not a kit cell")
+        instances.append((cell[len(PREFIX):], {pin: find(net) for pin, net in connections.items() if net}))
+    return port_pins, instances
 
 
 class Timing:
-    """Liberty figures of one corner, in ns, pF and kOhm."""
+    """Liberty figures of one corner along the netlist, in ns, pF and kOhm."""
 
-    def __init__(self, library, instances):
+    def __init__(self, library, instances, inputs, prefix=PREFIX):
         self.library = library
         self.instances = instances
+        self.inputs = set(inputs)
+        self.prefix = prefix
+        self.drivers = {}
+        for cell, pins in instances:
+            for pin, net in pins.items():
+                if self.pin(cell, pin).attributes.get("direction") == "output":
+                    if net in self.drivers:
+                        raise CosimError(f"net {net} has two drivers")
+                    self.drivers[net] = (cell, pin, pins)
+        self.cache = {}
+
+    def pin(self, cell, pin):
+        return self.library.one("cell", self.prefix + cell).one("pin", pin)
 
     def fanout_pf(self, net):
         total = 0.0
         for cell, pins in self.instances:
             for pin, connected in pins.items():
-                group = self.library.one("cell", PREFIX + cell).one("pin", pin)
-                if connected == net and group.attributes.get("direction") == "input":
-                    total += liberty.capacitance(self.library, PREFIX + cell, pin)
+                if connected == net and self.pin(cell, pin).attributes.get("direction") == "input":
+                    total += liberty.capacitance(self.library, self.prefix + cell, pin)
         return total
 
-    def table(self, cell, pin, related, timing_type, kind):
-        return liberty.table(liberty.arc(self.library, PREFIX + cell, pin, related, timing_type), kind)
+    def arcs(self, net):
+        """Timing groups of the pin that drives net, each with its related net."""
+        if net not in self.drivers:
+            raise CosimError(f"net {net} has no driver")
+        cell, out, pins = self.drivers[net]
+        for timing in self.pin(cell, out).find("timing"):
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind in ARC_KINDS:
+                related = timing.attributes.get("related_pin")
+                if related not in pins:
+                    raise CosimError(f"{cell} pin {related} is not connected")
+                yield cell, out, related, pins[related], kind, timing
 
-    def delay(self, cell, pin, related, timing_type, edge, transition, load=None):
-        """Delay and output transition of one arc, at a load or at the table's smallest."""
-        delay = self.table(cell, pin, related, timing_type, f"cell_{edge}")
-        slew = self.table(cell, pin, related, timing_type, f"{edge}_transition")
-        if load is None:
-            return delay.smallest_load(transition), slew.smallest_load(transition)
-        return interpolate(delay, transition, load), interpolate(slew, transition, load)
+    def arrival(self, net, edge, final=False):
+        """Latest delay, its output transition and its path to one edge of net.
 
-    def resistance(self, cell, pin, related, timing_type, transition):
-        """Output resistance from the delay's load slope, rise and fall averaged, as an RC's 0.69 RC."""
-        slopes = []
-        for edge in ("rise", "fall"):
-            try:
-                slopes.append(self.table(cell, pin, related, timing_type, f"cell_{edge}").load_slope(transition))
-            except liberty.LibertyError:
+        An inner net is taken at its own fan-out. An output pin's last stage is taken at the
+        table's smallest load, because the subcircuit adds the load as a resistor and a capacitor.
+        """
+        key = (net, edge, final)
+        if key in self.cache:
+            return self.cache[key]
+        if net in self.inputs:
+            return 0.0, PIN_TRANSITION_NS, [f"{net} pin"]
+        load = None if final else self.fanout_pf(net)
+        best = None
+        for cell, out, related, source, kind, timing in self.arcs(net):
+            if not timing.find(f"cell_{edge}"):
                 continue
+            sense = timing.attributes.get("timing_sense")
+            if kind == "rising_edge":
+                causes = ["rise"]
+            elif kind == "falling_edge":
+                causes = ["fall"]
+            elif sense == "positive_unate":
+                causes = [edge]
+            elif sense == "negative_unate":
+                causes = [OPPOSITE[edge]]
+            else:
+                causes = ["rise", "fall"]
+            for cause in causes:
+                before, transition, path = self.arrival(source, cause)
+                delay_table = liberty.table(timing, f"cell_{edge}")
+                slew_table = liberty.table(timing, f"{edge}_transition")
+                if load is None:
+                    delay, slew = delay_table.smallest_load(transition), slew_table.smallest_load(transition)
+                else:
+                    delay, slew = interpolate(delay_table, transition, load), interpolate(slew_table, transition, load)
+                total = before + delay
+                if best is None or total > best[0]:
+                    best = (total, slew, path + [f"{cell} {related} to {out} cell_{edge}"])
+        if best is None:
+            raise CosimError(f"no arc makes a {edge} on {net}")
+        self.cache[key] = best
+        return best
+
+    def resistance(self, net):
+        """Output resistance from the delay's load slope over every arc of the driver, as an RC's 0.69 RC."""
+        slopes = []
+        for _, _, _, source, _, timing in self.arcs(net):
+            for edge in ("rise", "fall"):
+                if timing.find(f"cell_{edge}"):
+                    transition = self.arrival(source, "rise")[1]
+                    slopes.append(liberty.table(timing, f"cell_{edge}").load_slope(transition))
         if not slopes:
-            raise CosimError(f"{cell} {related} to {pin} has no delay table")
+            raise CosimError(f"the driver of {net} has no delay table")
         return sum(slopes) / len(slopes) / math.log(2)
 
 
@@ -104,60 +165,23 @@ def interpolate(table, transition, load):
             return row[index - 1] + weight * (row[index] - row[index - 1])
 
 
-def corner_figures(timing):
+def corner_figures(timing, inputs, outputs):
     """Every value that the subcircuit needs at one corner, each with its source."""
     figures = {}
-    pin = PIN_TRANSITION_NS
 
     # input pins
-    for name in INPUTS:
+    for name in inputs:
         figures[f"c_{name}"] = (timing.fanout_pf(name) * 1e-12, f"{name} fan-out, sum of input pin capacitance")
 
-    # clock gate as the flip-flops see it
-    clock_load = timing.fanout_pf("clk_gated")
-    gate_rise, clock_slew = timing.delay("and2_0", "X", "B", None, "rise", pin, clock_load)
-
-    # each output's own stage at its smallest load
-    stages = {
-        "pd": [("clkinv_1", "Y", "A", None, "rise", pin, "A to Y"),
-               ("clkinv_1", "Y", "A", None, "fall", pin, "A to Y")],
-        "clk_gated": [("and2_0", "X", "B", None, "rise", pin, "B to X"),
-                      ("and2_0", "X", "B", None, "fall", pin, "B to X")],
-        "clk_en": [("dfrtp_1", "Q", "CLK", "rising_edge", "rise", clock_slew, "CLK to Q after and2_0"),
-                   ("dfrtp_1", "Q", "RESET_B", "clear", "fall", pin, "RESET_B to Q")],
-        "rst": [("dfstp_1", "Q", "SET_B", "preset", "rise", pin, "SET_B to Q"),
-                ("dfstp_1", "Q", "CLK", "rising_edge", "fall", clock_slew, "CLK to Q after and2_0")],
-    }
-    drivers = {"pd": ("clkinv_1", "Y", "A", None, pin), "clk_gated": ("and2_0", "X", "B", None, pin),
-               "clk_en": ("dfrtp_1", "Q", "CLK", "rising_edge", clock_slew),
-               "rst": ("dfstp_1", "Q", "CLK", "rising_edge", clock_slew)}
-    for name, arcs in stages.items():
-        for cell, out, related, timing_type, edge, transition, label in arcs:
-            delay, slew = timing.delay(cell, out, related, timing_type, edge, transition)
-            source = f"{cell} {label} cell_{edge}"
-            if "after and2_0" in label:
-                delay += gate_rise
-                source += f" + and2_0 B to X at {clock_load * 1e3:.1f} fF"
-            figures[f"{name}_{edge}_delay"] = (max(delay, MIN_DELAY_NS) * 1e-9, source)
-            figures[f"{name}_{edge}_edge"] = (slew / 0.6 * 1e-9, f"{cell} {edge}_transition, 20-80 % to full swing")
-        figures[f"r_{name}"] = (timing.resistance(*drivers[name]) * 1e3,
-                                f"{drivers[name][0]} delay slope over the four largest loads / ln 2")
+    # each output's latest path, its last stage at the smallest load
+    for name in outputs:
+        for edge in ("rise", "fall"):
+            delay, slew, path = timing.arrival(name, edge, final=True)
+            figures[f"{name}_{edge}_delay"] = (max(delay, MIN_DELAY_NS) * 1e-9, " + ".join(path))
+            figures[f"{name}_{edge}_edge"] = (slew / 0.6 * 1e-9, f"{path[-1].split(' cell_')[0]} {edge}_transition, "
+                                              "20-80 % to full swing")
+        figures[f"r_{name}"] = (timing.resistance(name) * 1e3, "driver's delay slopes over the four largest loads / ln 2")
         figures[f"c_{name}"] = (timing.fanout_pf(name) * 1e-12, f"{name} internal fan-out pin capacitance")
-
-    # rst_b follows rst through an inverter loaded by the rest of rst's fan-out
-    rst_load = timing.fanout_pf("rst")
-    for edge, cause in (("rise", "fall"), ("fall", "rise")):
-        rst_delay, rst_slew = timing.delay("dfstp_1", "Q", *(("CLK", "rising_edge") if cause == "fall" else ("SET_B", "preset")),
-                                           cause, clock_slew if cause == "fall" else pin, rst_load)
-        if cause == "fall":
-            rst_delay += gate_rise
-        delay, slew = timing.delay("clkinv_1", "Y", "A", None, edge, rst_slew)
-        figures[f"rst_b_{edge}_delay"] = (max(rst_delay + delay, MIN_DELAY_NS) * 1e-9,
-                                          f"rst {cause} at {rst_load * 1e3:.1f} fF + clkinv_1 A to Y cell_{edge}")
-        figures[f"rst_b_{edge}_edge"] = (slew / 0.6 * 1e-9, f"clkinv_1 {edge}_transition, 20-80 % to full swing")
-    figures["r_rst_b"] = (timing.resistance("clkinv_1", "Y", "A", None, rst_slew) * 1e3,
-                          "clkinv_1 delay slope over the four largest loads / ln 2")
-    figures["c_rst_b"] = (timing.fanout_pf("rst_b") * 1e-12, "rst_b internal fan-out pin capacitance")
     return figures
 
 
@@ -176,7 +200,7 @@ def select(values):
     return "{" + expression + "}"
 
 
-def write_events(path, figures, libraries):
+def write_events(path, figures, pins, inputs, outputs):
     names = list(figures["tt"])
     lines = [
         "* pbp_ctrl event-driven, generated by scripts/ctrl_cosim.py, do not edit",
@@ -185,7 +209,7 @@ def write_events(path, figures, libraries):
         "* that the supply selects: " + ", ".join(f"{library} ({condition or 'otherwise'})" for _, library, condition in CORNERS) + ".",
         "* Bridge levels follow vdd. vss must be the ground node, because the output",
         "* bridges drive against it.",
-        ".subckt pbp_ctrl_events clk en pd rst rst_b clk_en clk_gated vdd vss",
+        f".subckt pbp_ctrl_events {' '.join(pins)} vdd vss",
         "",
         "* Liberty figures",
     ]
@@ -198,29 +222,30 @@ def write_events(path, figures, libraries):
     lines += [
         "",
         "* load the inputs with their pins",
-        *(f"c_{name} {name} vss {{c_{name}}}" for name in INPUTS if figures["tt"][f"c_{name}"][0]),
+        *(f"c_{name} {name} vss {{c_{name}}}" for name in inputs if figures["tt"][f"c_{name}"][0]),
         "",
         "* sense the inputs at half the supply",
         "* The threshold is the Liberty's input_threshold_pct (50 %). The gate delays sit in the",
         "* output stages, so the input bridge adds only 1 ps.",
-        f"a_inputs [{' '.join(INPUTS)}] [{' '.join(name + '_d' for name in INPUTS)}] ctrl_inputs",
+        f"a_inputs [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] ctrl_inputs",
         ".model ctrl_inputs adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         "",
         "* run the synthesised netlist",
         "* d_cosim adds only 1 ps, and the flip-flops of the kit's functional models 1 ps more.",
-        f"a_logic [{' '.join(name + '_d' for name in INPUTS)}] [{' '.join(name + '_q' for name in OUTPUTS)}] ctrl_logic",
+        f"a_logic [{' '.join(name + '_d' for name in inputs)}] [{' '.join(name + '_q' for name in outputs)}] ctrl_logic",
         '.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/pbp_ctrl.vvp"] delay=1p',
         "",
         "* delay each output by its own arcs",
-        "* pd and rst leave the wrapper inverted, because d_cosim holds every output at 0",
-        "* through the operating point; inverted back here they start in the power-down state.",
+        f"* {', '.join(name for name in outputs if name in INVERTED)} leave the wrapper inverted, because d_cosim",
+        "* holds every output at 0 through the operating point; inverted back here they start in",
+        "* the power-down state.",
     ]
-    for name in OUTPUTS:
+    for name in outputs:
         kind = "d_inverter" if name in INVERTED else "d_buffer"
         lines.append(f"a_{name}_delay {name}_q {name}_late delay_{name}")
         lines.append(f".model delay_{name} {kind} rise_delay={{{name}_rise_delay}} fall_delay={{{name}_fall_delay}}")
     lines += ["", "* drive each pin through the cell's output resistance"]
-    for name in OUTPUTS:
+    for name in outputs:
         lines.append(f"a_{name}_out [{name}_late] [{name}_v] out_{name}")
         lines.append(f".model out_{name} dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
                      f" t_rise={{{name}_rise_edge}} t_fall={{{name}_fall_edge}}")
@@ -231,36 +256,46 @@ def write_events(path, figures, libraries):
     path.write_text("\n".join(lines))
 
 
-def write_top(path):
+def write_top(path, pins):
     path.write_text("\n".join([
         "* pbp_ctrl for whole-filter transients, generated by scripts/ctrl_cosim.py, do not edit",
         ".include pbp_ctrl_events.spice",
-        ".subckt pbp_ctrl clk en pd rst rst_b clk_en clk_gated vdd vss",
-        "xevents clk en pd rst rst_b clk_en clk_gated vdd vss pbp_ctrl_events",
+        f".subckt pbp_ctrl {' '.join(pins)} vdd vss",
+        f"xevents {' '.join(pins)} vdd vss pbp_ctrl_events",
         ".ends pbp_ctrl",
         "",
     ]))
 
 
-def write_wrapper(path):
-    inverted = {name: f"~{name}" if name in INVERTED else name for name in OUTPUTS}
+def write_wrapper(path, port_pins, inputs, outputs):
+    def bit(name):
+        if name in inputs:
+            return f"inputs[{len(inputs) - 1 - inputs.index(name)}]"
+        return name
+
+    connections = []
+    for port, bits in port_pins:
+        if len(bits) > 1 and any(name in outputs for name in bits):
+            raise CosimError(f"bus output {port} is not supported")
+        expression = bit(bits[0]) if len(bits) == 1 else "{" + ", ".join(bit(name) for name in bits) + "}"
+        connections.append(f"        .{port}({expression})")
+    inverted = [f"~{name}" if name in INVERTED else name for name in outputs]
     path.write_text("\n".join([
         "// pbp_ctrl under d_cosim, generated by scripts/ctrl_cosim.py, do not edit",
         "`timescale 1ns / 1ps",
         "",
         "module pbp_ctrl_cosim (",
-        f"    input  logic [{len(INPUTS) - 1}:0] inputs,",
-        f"    output logic [{len(OUTPUTS) - 1}:0] outputs",
+        f"    input  logic [{len(inputs) - 1}:0] inputs,",
+        f"    output logic [{len(outputs) - 1}:0] outputs",
         ");",
-        f"    logic {', '.join(OUTPUTS)};",
+        f"    logic {', '.join(outputs)};",
         "",
         "    pbp_ctrl core (",
-        *(f"        .{name}(inputs[{len(INPUTS) - 1 - index}])," for index, name in enumerate(INPUTS)),
-        *(f"        .{name}({name}){',' if index < len(OUTPUTS) - 1 else ''}" for index, name in enumerate(OUTPUTS)),
+        ",\n".join(connections),
         "    );",
         "",
-        "    // pd and rst go out inverted",
-        f"    assign outputs = {{{', '.join(inverted[name] for name in OUTPUTS)}}};",
+        "    // invert the outputs that are high in power-down",
+        f"    assign outputs = {{{', '.join(inverted)}}};",
         "",
         "endmodule",
         "",
@@ -279,22 +314,40 @@ def main():
     vvp = out_dir / "pbp_ctrl.vvp"
 
     try:
-        # read the netlist and the Liberty of its cells
-        instances = read_netlist(netlist)
+        # take the pin order of the kit-cell subcircuit
+        port_pins, instances = read_netlist(netlist)
+        pins = [name for _, bits in port_pins for name in bits]
+        spice_pins = verilog_to_spice.subckt_pins(out_dir / "pbp_ctrl.spice", "pbp_ctrl")
+        if spice_pins != pins + ["vdd", "vss"]:
+            raise CosimError(f"pbp_ctrl.spice has pins '{' '.join(spice_pins)}', the netlist '{' '.join(pins)}'")
+        connected = {net for _, connections in instances for net in connections.values()}
+
+        # read the Liberty of the netlist's cells, and tell inputs from outputs by their drivers
         cells = sorted({PREFIX + cell for cell, _ in instances})
         figures = {}
         for corner, name, _ in CORNERS:
             print(f"reading {name} for {len(cells)} cells", flush=True)
             library = liberty.read(kit / f"lib/sky130_fd_sc_hd__{name}.lib", cells)
-            figures[corner] = corner_figures(Timing(library, instances))
-    except (CosimError, liberty.LibertyError) as error:
+            drivers = Timing(library, instances, []).drivers
+            outputs = [pin for pin in pins if pin in drivers]
+            inputs = [pin for pin in pins if pin not in drivers]
+            unused = [pin for pin in inputs if pin not in connected]
+            if unused:
+                raise CosimError(f"input {', '.join(unused)} drives nothing")
+            figures[corner] = corner_figures(Timing(library, instances, inputs), inputs, outputs)
+    except (CosimError, liberty.LibertyError, verilog_to_spice.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    print(f"  inputs {' '.join(inputs)}, outputs {' '.join(outputs)}")
     for name, (value, _) in figures["tt"].items():
         print(f"  {name:20s} " + "  ".join(f"{corner} {spice_number(figures[corner][name][0]):>8s}" for corner, _, _ in CORNERS))
 
     # compile the wrapper and netlist for Icarus
-    write_wrapper(wrapper)
+    try:
+        write_wrapper(wrapper, port_pins, inputs, outputs)
+    except CosimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.001", "-s", "pbp_ctrl_cosim", "-o", str(vvp),
                str(wrapper), str(netlist), str(kit / "verilog/primitives.v"), str(kit / "verilog/sky130_fd_sc_hd.v")]
     print(f"compiling {vvp.relative_to(ROOT)} with iverilog", flush=True)
@@ -309,8 +362,8 @@ def main():
         return 1
 
     # write the subcircuits
-    write_events(out_dir / "pbp_ctrl_events.spice", figures, CORNERS)
-    write_top(out_dir / "pbp_ctrl_cosim.spice")
+    write_events(out_dir / "pbp_ctrl_events.spice", figures, pins, inputs, outputs)
+    write_top(out_dir / "pbp_ctrl_cosim.spice", pins)
     print("wrote build/ctrl/pbp_ctrl_events.spice and build/ctrl/pbp_ctrl_cosim.spice")
     return 0
 

@@ -8,7 +8,7 @@ import sys
 # kit colours for the drawing layers, with the text and boundary layers hidden
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 HIDDEN = {(235, 4), (83, 44)}
-WIDTH = 1400
+WIDTH = 1200
 LIMIT_BYTES = 60_000
 
 

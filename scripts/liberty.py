@@ -144,6 +144,9 @@ class Table:
 
     def load_slope(self, transition, points=4):
         """Least-squares slope over the largest loads, in table units per pF."""
+        points = min(points, len(self.loads))
+        if points < 2:
+            raise LibertyError("a load slope needs two loads")
         row = self.at_transition(transition)[-points:]
         loads = self.loads[-points:]
         mean_load = sum(loads) / points

@@ -11,7 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import verilog_to_spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MAX_FLIP_FLOPS = 6
+MAX_FLIP_FLOPS = 12
+
+# The whole-filter netlists, the cosim subcircuit and the benches use this order.
+PINS = ["clk", "en", "fsel1", "fsel0", "pd", "rst", "rst_b", "clk_en", "clk_gated",
+        "bank1", "bank1_b", "bank2", "bank2_b", "bank3", "bank3_b", "vdd", "vss"]
 
 # Keep out power-management, probe and tie cells. The lpflow cells belong to
 # switched power domains, and a tie cell would leave one of its outputs floating.
@@ -75,6 +79,14 @@ def main():
         return 1
     for cell, count in sorted(used.items()):
         print(f"  {count:3d} {cell}")
+
+    # check the pin order
+    pins = verilog_to_spice.subckt_pins(spice, "pbp_ctrl")
+    if pins != PINS:
+        spice.unlink()
+        print(f"error: pbp_ctrl pins are '{' '.join(pins)}', expected '{' '.join(PINS)}'", file=sys.stderr)
+        return 1
+    print(f"  pins {' '.join(pins)}")
     print(f"wrote {verilog.relative_to(ROOT)} and {spice.relative_to(ROOT)}")
     return 0
 

@@ -44,7 +44,8 @@ def strip_comments(text):
     return re.sub(r"//[^\n]*", " ", text)
 
 
-def net_name(expression, where):
+def net_name(expression, where, bus_ports=()):
+    """SPICE node of one bit; a bit of a bus port takes the port's bit name (fsel[1] is fsel1)."""
     expression = expression.strip()
     if not expression:
         return None
@@ -54,10 +55,23 @@ def net_name(expression, where):
     if not match:
         raise NetlistError(f"{where}: cannot read connection '{expression}'")
     base, bit = match.groups()
+    if base in bus_ports:
+        if bit is None:
+            raise NetlistError(f"{where}: bus port {base} is connected whole, connect one bit")
+        return f"{base}{bit}"
     if base.startswith("\\"):
         base = base[1:]
     base = re.sub(r"[^A-Za-z0-9_]", "_", base)
     return f"{base}_{bit}" if bit is not None else base
+
+
+def port_bits(port, width):
+    """Single-bit pin names of a port, most significant bit first."""
+    if width is None:
+        return [port]
+    msb, lsb = width
+    step = -1 if msb >= lsb else 1
+    return [f"{port}{bit}" for bit in range(msb, lsb + step, step)]
 
 
 def parse_module(text, source):
@@ -72,28 +86,44 @@ def parse_module(text, source):
     if not ports:
         raise NetlistError(f"{source}: module {name} has no ports")
 
+    statements = [" ".join(statement.split()) for statement in body.split(";")]
+    statements = [statement for statement in statements if statement]
+
+    # declarations
     directions = {}
     widths = {}
+    names = set()
+    for statement in statements:
+        keyword = statement.split()[0]
+        if keyword not in ("input", "output", "inout", "wire"):
+            continue
+        match = re.fullmatch(rf"{keyword}\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.+)", statement)
+        if not match:
+            raise NetlistError(f"{source}: cannot read declaration '{statement}'")
+        msb, lsb, declared = match.groups()
+        for port in declared.split(","):
+            port = port.strip()
+            names.add(port)
+            if keyword != "wire":
+                directions[port] = keyword
+            if msb is not None:
+                widths[port] = (int(msb), int(lsb))
+
+    for port in ports:
+        if port not in directions:
+            raise NetlistError(f"{source}: port {port} has no direction")
+    bus_ports = {port for port in ports if port in widths}
+    port_pins = [(port, port_bits(port, widths.get(port))) for port in ports]
+    pin_names = [pin for _, bits in port_pins for pin in bits]
+    taken = names & (set(pin_names) - set(ports))
+    if taken:
+        raise NetlistError(f"{source}: net {', '.join(sorted(taken))} has the name of a bus port bit")
+
     aliases = []
     instances = []
-    for statement in body.split(";"):
-        statement = " ".join(statement.split())
-        if not statement:
-            continue
+    for statement in statements:
         keyword = statement.split()[0]
-
-        # declarations
         if keyword in ("input", "output", "inout", "wire"):
-            match = re.fullmatch(rf"{keyword}\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.+)", statement)
-            if not match:
-                raise NetlistError(f"{source}: cannot read declaration '{statement}'")
-            msb, lsb, names = match.groups()
-            for port in names.split(","):
-                port = port.strip()
-                if keyword != "wire":
-                    directions[port] = keyword
-                if msb is not None:
-                    widths[port] = (int(msb), int(lsb))
             continue
 
         # net aliases
@@ -101,7 +131,7 @@ def parse_module(text, source):
             match = re.fullmatch(r"assign\s+(.+?)\s*=\s*(.+)", statement)
             if not match:
                 raise NetlistError(f"{source}: cannot read '{statement}'")
-            aliases.append((net_name(match.group(1), source), net_name(match.group(2), source)))
+            aliases.append((net_name(match.group(1), source, bus_ports), net_name(match.group(2), source, bus_ports)))
             continue
 
         # cell instances
@@ -111,20 +141,15 @@ def parse_module(text, source):
         cell, instance, connections = match.groups()
         pins = {}
         for pin, expression in re.findall(rf"\.({IDENTIFIER})\s*\(([^()]*)\)", connections):
-            pins[pin] = net_name(expression, f"{source}: {instance}.{pin}")
+            pins[pin] = net_name(expression, f"{source}: {instance}.{pin}", bus_ports)
         leftover = re.sub(rf"\.({IDENTIFIER})\s*\(([^()]*)\)", "", connections).replace(",", "").strip()
         if leftover:
             raise NetlistError(f"{source}: instance {instance} uses positional or garbled connections '{leftover[:40]}'")
         instances.append((cell, instance.lstrip("\\"), pins))
 
-    for port in ports:
-        if port not in directions:
-            raise NetlistError(f"{source}: port {port} has no direction")
-        if port in widths:
-            raise NetlistError(f"{source}: bus port {port} is not supported, use single-bit ports")
     if not instances:
         raise NetlistError(f"{source}: module {name} contains no cell instances")
-    return name, ports, aliases, instances
+    return name, port_pins, aliases, instances
 
 
 def resolve_aliases(ports, aliases):
@@ -148,12 +173,23 @@ def resolve_aliases(ports, aliases):
     return find
 
 
+def subckt_pins(spice_path, name):
+    """Pins of one subcircuit of a SPICE file, continuation lines joined."""
+    text = Path(spice_path).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    found = re.findall(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise NetlistError(f"{spice_path}: expected one .subckt {name}, found {len(found)}")
+    return [pin for pin in found[0].split() if "=" not in pin]
+
+
 def write_spice(verilog_path, cells_path, spice_path, generator="scripts/verilog_to_spice.py"):
     verilog_path = Path(verilog_path)
     if not verilog_path.is_file():
         raise NetlistError(f"netlist {verilog_path} not found")
     cell_pins = read_cell_pins(cells_path)
-    name, ports, aliases, instances = parse_module(verilog_path.read_text(), verilog_path)
+    name, port_pins, aliases, instances = parse_module(verilog_path.read_text(), verilog_path)
+    ports = [pin for _, bits in port_pins for pin in bits]
     find = resolve_aliases(set(ports), aliases)
 
     lines = [

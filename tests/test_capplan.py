@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import capplan  # noqa: E402
-from capplan import design, noise, plan  # noqa: E402
+from capplan import codes, design, noise, plan  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -294,3 +294,123 @@ def test_command_writes_a_readable_file(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "In-band noise" in printed and "70 C, low MIM" in printed
     assert capplan.read_capacitors(path).counts == capplan.make_plan(40e-12).counts
+
+
+# centre-frequency codes
+
+@pytest.fixture(scope="module")
+def coded(planned):
+    return codes.plan_codes(planned.counts, 40e-12)
+
+
+def test_code_zero_keeps_the_plan(planned, coded):
+    assert coded.counts[0] == planned.counts
+
+
+@pytest.mark.parametrize("code", codes.CODES)
+def test_every_code_is_centred(coded, code):
+    figures = codes.figures(coded.counts[code], code)
+    print(code, figures["gain_db"], figures["centre_error_pct"])
+    assert abs(figures["gain_db"]) <= 0.1
+    assert figures["centre_error_pct"] <= 0.5
+    assert figures["rejection_low_db"] >= 30 and figures["rejection_high_db"] >= 30
+
+
+def test_no_internal_peak_above_code_zero(coded):
+    largest = max(codes.figures(coded.counts[0], 0)["peaks_db"].values())
+    assert largest == pytest.approx(10.23, abs=0.01)
+    for code in codes.CODES[1:]:
+        assert max(codes.figures(coded.counts[code], code)["peaks_db"].values()) <= largest + 0.1
+
+
+def test_exact_poles_scale_with_the_code(planned, coded):
+    # code 3 needs about 57 of CA1's 160 units and 74 of CB1's 215 for exact poles,
+    # and the search settles on CA1 55, CB1 77, CA2 81, CB2 110 with one unit off CI1
+    exact = codes.exact_integrating(planned.counts, 3)
+    assert [round(v) for v in (*exact[1], *exact[2])] == [57, 74, 79, 113]
+    assert codes.exact_integrating(planned.counts, 0)[1][1] == pytest.approx(215, abs=1)
+    chosen = coded.counts[3]
+    assert [chosen[1]["CA"], chosen[1]["CB"], chosen[1]["CI"], chosen[2]["CA"], chosen[2]["CB"]] == [55, 77, 18, 81, 110]
+
+
+def test_ci1_bank_brings_the_gain_back(planned):
+    # with every CI1 unit kept, code 3 reads +0.50 dB at its centre
+    kept = {b: dict(c) for b, c in planned.counts.items()}
+    kept[1]["CA"], kept[1]["CB"] = 55, 77
+    kept[2]["CA"], kept[2]["CB"] = 81, 110
+    assert codes.figures(kept, 3)["gain_db"] == pytest.approx(0.50, abs=0.02)
+    kept[1]["CI"] -= 1
+    assert abs(codes.figures(kept, 3)["gain_db"]) < 0.05
+
+
+def test_banks_are_thermometer(coded):
+    assert codes.engaged(0) == (1, 2, 3) and codes.engaged(1) == (1, 2)
+    assert codes.engaged(2) == (1,) and codes.engaged(3) == ()
+    for (biquad, cap), parts in coded.parts.items():
+        for code in codes.CODES:
+            total = parts[0] + sum(parts[bank] for bank in codes.engaged(code))
+            assert total == coded.counts[code][biquad][cap]
+
+
+def test_a_growing_capacitor_cannot_be_banked(coded):
+    grown = {code: {b: dict(c) for b, c in coded.counts[code].items()} for code in codes.CODES}
+    grown[2][1]["CA"] = grown[1][1]["CA"] + 1
+    with pytest.raises(ValueError, match="grows with the code"):
+        codes.split_banks(grown)
+
+
+def test_code_figures_pick_the_right_side():
+    # a response centred on code 1 reads well at code 1 and badly at code 0
+    coded = codes.plan_codes(capplan.make_plan(40e-12).counts, 40e-12)
+    assert abs(codes.figures(coded.counts[1], 1)["gain_db"]) < 0.1
+    assert codes.figures(coded.counts[1], 0)["gain_db"] < -3
+
+
+def test_banked_file_round_trips(planned, coded, tmp_path):
+    path = tmp_path / "pbp_caps.spice"
+    parts = {b: {cap: p for (bq, cap), p in coded.parts.items() if bq == b} for b in design.BIQUADS}
+    capplan.write_capacitors(path, planned.counts, planned.unit_um, parts=parts)
+    read = capplan.read_capacitors(path)
+    assert read.counts == planned.counts
+    for code in codes.CODES:
+        assert read.counts_at(code) == coded.counts[code]
+    text = path.read_text()
+    assert ".subckt pbp_caps1 a_vg a_out cf_r cf_l b_vg b_out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 ci_b2" in text
+    assert "XCA_B3_048 ca_b3 a_out" in text and "XCI_B2_001 b_r ci_b2" in text
+
+
+def test_committed_file_is_the_plan(coded):
+    read = capplan.read_capacitors(os.path.join(os.path.dirname(__file__), "..", "cells", "pbp_caps.spice"))
+    for code in codes.CODES:
+        assert read.counts_at(code) == coded.counts[code]
+
+
+def test_unknown_code_fails():
+    read = capplan.read_capacitors(os.path.join(CASES, "caps_small.spice"))
+    with pytest.raises(ValueError, match="no code 4"):
+        read.counts_at(4)
+    with pytest.raises(ValueError, match="no code 4"):
+        codes.centre_hz(4)
+
+
+@pytest.mark.parametrize("name, line, fragment", [
+    ("caps_garbled_bank_node.spice", 9, "XCA_B1_001 must connect ca_b1 a_out"),
+    ("caps_garbled_bank_port.spice", 24, "its bank units need ca_b1"),
+    ("caps_garbled_bank_number.spice", 9, "CA has no bank 4"),
+    ("caps_garbled_bank_cap.spice", 16, "CF has no bank 1"),
+])
+def test_garbled_bank_entry_fails(name, line, fragment):
+    path = os.path.join(CASES, name)
+    with pytest.raises(capplan.CapacitorFileError) as error:
+        capplan.read_capacitors(path)
+    message = str(error.value)
+    print(message)
+    assert message.startswith(f"{path}:{line}: ")
+    assert fragment in message
+
+
+def test_banked_small_case_reads():
+    read = capplan.read_capacitors(os.path.join(CASES, "caps_banked_small.spice"))
+    assert read.parts[1]["CA"] == [2, 1, 0, 0]
+    assert read.counts[1]["CA"] == 3
+    assert read.counts_at(2)[1]["CA"] == 3 and read.counts_at(3)[1]["CA"] == 2

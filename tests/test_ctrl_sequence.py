@@ -1,4 +1,4 @@
-"""Wake-up sequence figures against waveforms with known answers"""
+"""Wake-up and code change figures against waveforms with known answers"""
 
 import os
 import sys
@@ -13,15 +13,17 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
 PERIOD = 20e-6
 GAP = 150e-9
-NAMES = ("en", "clk", "clk_en", "rst", "p1", "p2")
+NAMES = ctrl_sequence.SIGNALS
 
 
 def level(t, start, stop=np.inf):
     return np.where((t >= start) & (t < stop), VDD, 0.0)
 
 
-def sequence(period=PERIOD, en_at=13e-6, clk_en_at=40e-6, rst_at=200e-6, stop=280e-6, swap=False):
-    """A clean wake-up: clock high in the first half period, phases GAP after each clk edge."""
+def sequence(period=PERIOD, en_at=13e-6, clk_en_at=40e-6, rst_at=200e-6, change_at=205e-6, retune_at=260e-6,
+             load_at=280e-6, code=3, stop=320e-6, swap=False):
+    """A clean wake-up and code change: clock high in the first half period, phases GAP after
+    each clk edge, fsel at 3 in power-down and 0 at the wake-up."""
     t = np.arange(0.0, stop, 50e-9) + 13e-9
     high = (t % period) < period / 2
     clk = np.where(high, VDD, 0.0)
@@ -31,8 +33,14 @@ def sequence(period=PERIOD, en_at=13e-6, clk_en_at=40e-6, rst_at=200e-6, stop=28
     held = t < clk_en_at + period / 4
     p1 = np.where(held | (first & (since_edge > GAP)), VDD, 0.0)
     p2 = np.where(running & second & (since_edge > GAP), VDD, 0.0)
-    rst = VDD - level(t, rst_at)
-    return t, {"en": level(t, en_at), "clk": clk, "clk_en": level(t, clk_en_at), "rst": rst, "p1": p1, "p2": p2}
+    rst = VDD - level(t, rst_at, retune_at)
+    fsel = np.where(t < 8e-6, 3, np.where(t < change_at, 0, code))
+    signals = {"en": level(t, en_at), "clk": clk, "fsel1": VDD * (fsel // 2), "fsel0": VDD * (fsel % 2),
+               "clk_en": level(t, clk_en_at), "rst": rst, "p1": p1, "p2": p2}
+    before, after = ctrl_sequence.thermometer(0), ctrl_sequence.thermometer(code)
+    for name, old, new in zip(ctrl_sequence.BANKS, before, after):
+        signals[name] = np.where(t < load_at, VDD * old, VDD * new)
+    return t, signals
 
 
 def write(path, t, copies):
@@ -52,21 +60,102 @@ def run(tmp_path, monkeypatch, copies, t):
 
 
 def test_clean_sequence_known_answer(tmp_path, monkeypatch):
-    print("clean wake-up, release 187 us after en at a 20 us clock")
+    print("clean wake-up, release 187 us after en at a 20 us clock, code 0 to 3 after it")
     t, signals = sequence()
     figures = run(tmp_path, monkeypatch, {"cells": signals, "events": signals}, t)
     assert figures["cells_release_periods"] == pytest.approx(9.35, abs=0.01)
     assert figures["events_release_periods"] == pytest.approx(9.35, abs=0.01)
     assert figures["cells_missing_pulses"] == 0
     assert figures["cells_extra_pulses"] == 0
-    assert figures["cells_rst_rises_after_release"] == 0
+    assert figures["cells_rst_rises_after_release"] == 1
+    assert figures["cells_bank_errors"] == 0
+    assert figures["level_mismatches"] == 0
+    assert figures["pulse_errors"] == 0
 
 
 def test_release_counts_in_clock_periods(tmp_path, monkeypatch):
-    print("same release time at a clock of twice the period")
-    t, signals = sequence(period=2 * PERIOD, clk_en_at=80e-6)
+    print("same release time at a clock of twice the period, no code change")
+    t, signals = sequence(period=2 * PERIOD, clk_en_at=80e-6, change_at=np.inf, retune_at=np.inf, load_at=np.inf,
+                          stop=400e-6)
     figures = run(tmp_path, monkeypatch, {"cells": signals}, t)
     assert figures["cells_release_periods"] == pytest.approx(4.675, abs=0.01)
+    assert figures["cells_rst_rises_after_release"] == 0
+    assert figures["pulse_errors"] == 0
+
+
+def test_thermometer_known_answer():
+    print("bank levels of codes 0 to 3")
+    assert [ctrl_sequence.thermometer(code) for code in range(4)] == [
+        (1, 0, 1, 0, 1, 0), (1, 0, 1, 0, 0, 1), (1, 0, 0, 1, 0, 1), (0, 1, 0, 1, 0, 1)]
+
+
+def test_load_while_running_is_counted(tmp_path, monkeypatch):
+    print("banks switching 10 us before rst rises, each of six edges with rst low")
+    t, signals = sequence(load_at=250e-6)
+    figures = run(tmp_path, monkeypatch, {"cells": signals}, t)
+    assert figures["cells_bank_errors"] == 6
+    assert figures["pulse_errors"] == 6
+
+
+def test_code_that_never_loads_is_counted(tmp_path, monkeypatch):
+    print("register keeping code 0 after fsel moves to 3")
+    t, signals = sequence(load_at=np.inf)
+    figures = run(tmp_path, monkeypatch, {"cells": signals}, t)
+    assert figures["cells_bank_errors"] == 6
+
+
+def test_banks_following_fsel_in_power_down_are_counted(tmp_path, monkeypatch):
+    print("banks at code 3 until fsel drops at 8 us, while en is still low")
+    t, signals = sequence()
+    early = dict(signals)
+    for name, wanted in zip(ctrl_sequence.BANKS, ctrl_sequence.thermometer(3)):
+        early[name] = np.where(t < 8e-6, VDD * wanted, signals[name])
+    figures = run(tmp_path, monkeypatch, {"cells": early}, t)
+    assert figures["cells_bank_errors"] == 12
+
+
+def test_swapped_bank_and_inverse_are_counted(tmp_path, monkeypatch):
+    print("bank2 and bank2_b swapped, complementary but wrong at both ends")
+    t, signals = sequence()
+    swapped = dict(signals, bank2=signals["bank2_b"], bank2_b=signals["bank2"])
+    figures = run(tmp_path, monkeypatch, {"cells": swapped}, t)
+    assert figures["cells_bank_errors"] == 4
+
+
+def test_undefined_bank_level_is_counted(tmp_path, monkeypatch):
+    print("bank1 stuck at half the supply")
+    t, signals = sequence()
+    stuck = dict(signals, bank1=np.full_like(t, VDD / 2))
+    figures = run(tmp_path, monkeypatch, {"cells": stuck}, t)
+    samples = len(ctrl_sequence.sample_times(t, signals["clk"], VDD)[0])
+    assert figures["cells_bank_errors"] == samples + 2
+
+
+def test_copies_that_load_a_period_apart_mismatch(tmp_path, monkeypatch):
+    print("the event-driven copy loading one period late, each copy clean on its own")
+    t, cells = sequence()
+    _, events = sequence(load_at=300e-6)
+    figures = run(tmp_path, monkeypatch, {"cells": cells, "events": events}, t)
+    assert figures["cells_bank_errors"] == figures["events_bank_errors"] == 0
+    assert figures["level_mismatches"] == 12
+    assert figures["pulse_errors"] == 12
+    figures = run(tmp_path, monkeypatch, {"events": events, "cells": cells}, t)
+    assert figures["level_mismatches"] == 12
+
+
+def test_restart_without_change_mismatches(tmp_path, monkeypatch):
+    print("rst raised in one copy only")
+    t, cells = sequence()
+    _, events = sequence(retune_at=240e-6)
+    figures = run(tmp_path, monkeypatch, {"cells": cells, "events": events}, t)
+    assert figures["level_mismatches"] == 2
+
+
+def test_run_too_short_after_change_fails(tmp_path, monkeypatch):
+    print("run stopping 80 us after fsel moves")
+    t, signals = sequence(stop=285e-6)
+    with pytest.raises(ctrl_sequence.SequenceError, match="not settled"):
+        run(tmp_path, monkeypatch, {"cells": signals}, t)
 
 
 def test_clock_enable_just_before_its_edge(tmp_path, monkeypatch):
@@ -104,11 +193,12 @@ def test_pulse_before_clock_enable_is_extra(tmp_path, monkeypatch):
 
 
 def test_restart_is_counted(tmp_path, monkeypatch):
-    print("rst set again after its release")
-    t, clean = sequence()
+    print("rst set again after its release with no code change, then the same run without it")
+    t, clean = sequence(change_at=np.inf, retune_at=np.inf, load_at=np.inf)
     restarted = dict(clean, rst=clean["rst"] + level(t, 240e-6))
-    figures = run(tmp_path, monkeypatch, {"cells": restarted}, t)
+    figures = run(tmp_path, monkeypatch, {"cells": restarted, "clean": clean}, t)
     assert figures["cells_rst_rises_after_release"] == 1
+    assert figures["clean_rst_rises_after_release"] == 0
 
 
 def test_reset_never_released_fails(tmp_path, monkeypatch):
@@ -119,10 +209,11 @@ def test_reset_never_released_fails(tmp_path, monkeypatch):
         run(tmp_path, monkeypatch, {"cells": held}, t)
 
 
-def test_garbled_file_fails(monkeypatch):
-    print("garbled waveform file")
+def test_garbled_file_fails(monkeypatch, capsys):
+    print("waveform file with a short row")
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
     assert ctrl_sequence.main(["ctrl_sequence_garbled.txt", "--copies", "cells"]) == 1
+    assert "14 fields, header has 15" in capsys.readouterr().err
 
 
 def test_missing_file_and_column_fail(tmp_path, monkeypatch):

@@ -258,3 +258,31 @@ def test_garbled_report_fails(run):
     (run / "report.json").write_text('{"name": "biquad1", "verdict": "PASS"}\n')
     with pytest.raises(datasheet.DatasheetError, match="not of datasheet_small"):
         datasheet.run_record(run, small())
+
+
+# every code's table
+
+def test_code_of_reads_the_code():
+    assert datasheet.code_of("tt") == 0
+    assert datasheet.code_of("ff_hot fsel=3.0") == 3
+    assert datasheet.code_of("ss_cold fsel=1") == 1
+
+
+def test_code_table_takes_each_code_and_corner_its_own_value():
+    value = datasheet.Value
+    values = {
+        "gain": [value(0.01, "tt", "tt", "layout"), value(0.2, "tt sample 3", "tt", "layout")],
+        "tune_gain": [value(-0.3, "tt fsel=1.0", "tt", "layout"), value(0.4, "tt fsel=3.0", "tt", "layout"),
+                      value(0.5, "ff_hot fsel=3.0", "ff_hot", "layout")],
+        "tune_noise_3": [value(94.07, "ff_hot fsel=3.0", "ff_hot", "schematic")],
+        "noise": [value(54.6, "ff_hot", "ff_hot", "schematic")],
+    }
+    lines = datasheet.code_table(values, ["tt", "ff_hot"])
+    rows = {tuple(cell.strip() for cell in line.split("|")[1:5]): line for line in lines[2:]}
+    assert "| 0.01 |" in rows[("0", "1.36", "1.20 to 1.54", "tt")]
+    assert "| -0.3 |" in rows[("1", "1.92", "1.70 to 2.18", "tt")]
+    assert "| 0.4 |" in rows[("3", "3.85", "3.39 to 4.36", "tt")]
+    assert "| 0.5 |" in rows[("3", "3.85", "3.39 to 4.36", "ff_hot")]
+    assert rows[("3", "3.85", "3.39 to 4.36", "ff_hot")].rstrip().endswith("| 94.07 |")
+    assert rows[("0", "1.36", "1.20 to 1.54", "ff_hot")].rstrip().endswith("| 54.6 |")
+    assert ("2", "2.72", "2.40 to 3.08", "tt") not in rows

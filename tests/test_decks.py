@@ -103,3 +103,15 @@ def test_subckt_body_missing_or_open_fails():
         decks.subckt_body(NETLIST, "pbp_nine")
     with pytest.raises(decks.DeckError):
         decks.subckt_body(".subckt pbp_one a\nr1 a 0 1\n", "pbp_one")
+
+
+@pytest.mark.parametrize("text, code", [(None, 0), ("0", 0), ("3", 3), ("3.0", 3), ("1.0", 1)])
+def test_code_from_environment(text, code):
+    environment = {} if text is None else {"SIGNOFF_FSEL": text}
+    assert decks.code_from_environment(environment) == code
+
+
+@pytest.mark.parametrize("text", ["4", "-1", "1.5", "three", ""])
+def test_code_from_environment_fails(text):
+    with pytest.raises(decks.DeckError, match="not a code 0 to 3"):
+        decks.code_from_environment({"SIGNOFF_FSEL": text})

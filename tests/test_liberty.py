@@ -59,3 +59,36 @@ def test_kit_flip_flop_known_value():
     timing = liberty.arc(library, "sky130_fd_sc_hd__dfrtp_1", "Q", "CLK", "rising_edge")
     assert liberty.table(timing, "cell_rise").smallest_load(0.01) == pytest.approx(0.2806588)
     assert math.isclose(liberty.capacitance(library, "sky130_fd_sc_hd__dfrtp_1", "RESET_B"), 0.003596)
+
+
+def chain_timing():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import ctrl_cosim
+    library = liberty.read(ROOT / "tests/cases/liberty_chain.lib", ["chain_inv"])
+    instances = [("inv", {"A": "a", "Y": "inner"}), ("inv", {"A": "inner", "Y": "y"})]
+    return ctrl_cosim, ctrl_cosim.Timing(library, instances, ["a"], prefix="chain_")
+
+
+def test_chain_arrival_known_answer():
+    print("two inverters from a pin: the first at its fan-out, the second at the smallest load")
+    _, timing = chain_timing()
+    rise, rise_slew, path = timing.arrival("y", "rise", final=True)
+    assert rise == pytest.approx(0.26 + 0.1188)
+    assert rise_slew == pytest.approx(0.03 + 0.094 * 0.17)
+    assert path == ["a pin", "inv A to Y cell_fall", "inv A to Y cell_rise"]
+    fall, _, _ = timing.arrival("y", "fall", final=True)
+    assert fall == pytest.approx(0.32 + 0.0888)
+
+
+def test_chain_resistance_known_answer():
+    print("output resistance from the mean of the rise and fall slopes, 10 and 5 ns/pF")
+    _, timing = chain_timing()
+    assert timing.fanout_pf("inner") == pytest.approx(0.002)
+    assert timing.resistance("y") == pytest.approx(7.5 / math.log(2))
+
+
+def test_chain_undriven_net_fails():
+    print("a net that no cell drives and no pin feeds")
+    ctrl_cosim, timing = chain_timing()
+    with pytest.raises(ctrl_cosim.CosimError, match="no driver"):
+        timing.arrival("floating", "rise")

@@ -17,8 +17,8 @@ def case(name):
 
 
 def test_bench_known_answer():
-    print("bench log with two failures in 39286 checks over 9 wakes")
-    assert logic.read_bench(case("logic_bench_known.txt")) == (2, 39286, 9)
+    print("bench log with two failures in 406644 checks, 9 wakes, 48 code changes and 27 tone checks")
+    assert logic.read_bench(case("logic_bench_known.txt")) == (2, 406644, 9, 48, 27)
 
 
 def test_bench_ended_early_fails():
@@ -51,9 +51,20 @@ def test_bench_failure_lines_must_match_count():
 
 def test_bench_without_checks_fails():
     print("a bench that made no check")
-    text = case("logic_bench_known.txt").replace("checks = 39286", "checks = 0")
+    text = case("logic_bench_known.txt").replace("\nchecks = 406644", "\nchecks = 0")
     with pytest.raises(logic.LogicError, match="0 checks"):
         logic.read_bench(text)
+
+
+@pytest.mark.parametrize("name", ["code_changes", "tone_checks"])
+def test_bench_without_code_or_tone_checks_fails(name):
+    print(f"a bench that printed {name} = 0, then none at all")
+    text = case("logic_bench_known.txt")
+    count = logic.figure(text, name)
+    with pytest.raises(logic.LogicError, match=f"0 {name.replace('_', ' ')}"):
+        logic.read_bench(text.replace(f"{name} = {count}", f"{name} = 0"))
+    with pytest.raises(logic.LogicError, match="ended early"):
+        logic.read_bench(text.replace(f"{name} = {count}\n", ""))
 
 
 def test_bench_repeated_figure_fails():
@@ -64,15 +75,24 @@ def test_bench_repeated_figure_fails():
 
 
 def test_reset_clean_known_answer():
-    print("reset test with every output known and six flip-flops")
-    assert logic.read_reset(case("logic_reset_clean.txt")) == (0, 0, 15, 6)
+    print("reset test with every output known with en low, eight unknown with en high, twelve flip-flops")
+    assert logic.read_reset(case("logic_reset_clean.txt")) == (0, 8, 0, 63, 12)
 
 
 def test_reset_counts_x_and_z_outputs():
     print("rst reads x and rst_b reads z after reset")
     text = case("logic_reset_unknowns.txt")
-    assert logic.count_unknowns(text) == ["rst", "rst_b"]
-    assert logic.read_reset(text) == (2, 7, 15, 6)
+    assert logic.count_unknowns(text, "outputs with en low") == ["rst", "rst_b"]
+    assert logic.read_reset(text) == (2, 8, 5, 63, 12)
+
+
+def test_reset_en_high_counted_apart():
+    print("the en-high copy lists rst, rst_b and the six bank enables, none of which count in reset_unknowns")
+    text = case("logic_reset_clean.txt")
+    assert logic.count_unknowns(text, "outputs with en high from time 0") == [
+        "rst", "rst_b", "bank1", "bank1_b", "bank2", "bank2_b", "bank3", "bank3_b"]
+    cleared = text.replace("output rst = x", "output rst = 1").replace("en_high_unknowns = 8", "en_high_unknowns = 7")
+    assert logic.read_reset(cleared)[:2] == (0, 7)
 
 
 def test_reset_count_must_match_outputs():
@@ -83,6 +103,14 @@ def test_reset_count_must_match_outputs():
         logic.read_reset(case("logic_reset_clean.txt").replace("reset_unknowns = 0", "reset_unknowns = 1"))
 
 
+def test_en_high_count_must_match_outputs():
+    print("en_high_unknowns printed as 0 and as 9 with eight unknown outputs")
+    for printed in (0, 9):
+        with pytest.raises(logic.LogicError, match="8 outputs read x or z under 'outputs with en high"):
+            logic.read_reset(case("logic_reset_clean.txt").replace("en_high_unknowns = 8",
+                                                                   f"en_high_unknowns = {printed}"))
+
+
 def test_reset_garbled_output_fails():
     print("an output that reads '0?'")
     with pytest.raises(logic.LogicError, match="clk_en reads"):
@@ -90,29 +118,40 @@ def test_reset_garbled_output_fails():
 
 
 def test_reset_missing_output_fails():
-    print("clk_gated left out of the listing")
-    text = case("logic_reset_clean.txt").replace("output clk_gated = 0\n", "")
+    print("clk_gated left out of the en-low listing, then bank3_b out of the en-high listing")
+    text = case("logic_reset_clean.txt").replace("output clk_gated = 0\n", "", 1)
     with pytest.raises(logic.LogicError, match="clk_gated is printed 0 times"):
+        logic.read_reset(text)
+    text = case("logic_reset_clean.txt").replace("output bank3_b = x\n", "")
+    with pytest.raises(logic.LogicError, match="bank3_b is printed 0 times under 'outputs with en high"):
+        logic.read_reset(text)
+
+
+def test_reset_missing_section_fails():
+    print("the en-high copy never printed")
+    text = case("logic_reset_clean.txt").replace("outputs with en high from time 0:", "outputs with en high:")
+    with pytest.raises(logic.LogicError, match="no 'outputs with en high from time 0:' section"):
         logic.read_reset(text)
 
 
 def test_reset_missing_figure_fails():
-    print("reset test cut off before reset_unknowns")
-    text = case("logic_reset_clean.txt").replace("reset_unknowns = 0\n", "")
-    with pytest.raises(logic.LogicError, match="ended early"):
-        logic.read_reset(text)
+    print("reset test cut off before reset_unknowns, then before en_high_unknowns")
+    text = case("logic_reset_clean.txt")
+    for line in ("reset_unknowns = 0\n", "en_high_unknowns = 8\n"):
+        with pytest.raises(logic.LogicError, match="ended early"):
+            logic.read_reset(text.replace(line, ""))
 
 
 def test_reset_known_flip_flop_at_start_fails():
     print("one flip-flop already 0 at time 0")
-    text = case("logic_reset_clean.txt").replace("flop _19_ sky130_fd_sc_hd__dfrtp_1 Q = x",
-                                                 "flop _19_ sky130_fd_sc_hd__dfrtp_1 Q = 0")
-    with pytest.raises(logic.LogicError, match="_19_ are known at time 0"):
+    text = case("logic_reset_clean.txt").replace("flop _44_ sky130_fd_sc_hd__dfrtp_1 Q = x",
+                                                 "flop _44_ sky130_fd_sc_hd__dfrtp_1 Q = 0", 1)
+    with pytest.raises(logic.LogicError, match="_44_ are known at time 0"):
         logic.read_reset(text)
 
 
 def test_flop_listing_names_every_flip_flop():
-    print("two flip-flops and a latch among gates, one with an escaped name")
+    print("two flip-flops and a latch among gates, one with an escaped name, in both copies")
     netlist = """
   sky130_fd_sc_hd__and2_0 _09_ (.A(en), .B(clk), .X(clk_gated));
   sky130_fd_sc_hd__dfrtp_1 _17_ (.CLK(clk_gated), .D(a), .Q(b), .RESET_B(en));
@@ -121,9 +160,12 @@ def test_flop_listing_names_every_flip_flop():
 """
     listing, count = logic.flop_listing(netlist, "netlist.v")
     assert count == 3
-    assert "dut._17_.Q" in listing
-    assert "dut.\\rst_reg .Q" in listing
-    assert "dut._30_.Q" in listing
+    assert "task show_flops;" in listing and "task show_flops_en_high;" in listing
+    for copy in ("dut", "dut_en_high"):
+        assert f", {copy}._17_.Q);" in listing
+        assert f", {copy}.\\rst_reg .Q);" in listing
+        assert f", {copy}._30_.Q);" in listing
+    assert listing.count("$display") == 6
     assert "_09_" not in listing
 
 

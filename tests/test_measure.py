@@ -315,3 +315,70 @@ def test_command_line_fails_a_gain_run_without_reset(tmp_path, monkeypatch):
     write_wave(tmp_path / "gain.txt", {"time": t, "v(in)": vin, "v(out)": vin, "v(clk)": clock(t)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["gain", "gain.txt"]) == 1
+
+
+# retune
+
+def retune_case(tau=0.6e-3, residual=0.001, stop=6e-3, change=2.003e-3, rerelease=2.23e-3,
+                rst_again=True, tone_after=None):
+    """Code 3 passing a 100 mV tone, then code 0 ringing down to a small residual tone."""
+    t = uneven_time(stop, 120000)
+    freq = 3846.7
+    fsel = np.where(t < change, VDD, 0.0)
+    rst = np.where(t < 0.2e-3, VDD, 0.0)
+    if rst_again:
+        rst = np.where((t > change + 0.05e-3) & (t < rerelease), VDD, rst)
+    before = 0.1 * np.sin(2 * math.pi * freq * t)
+    after = (tone_after if tone_after is not None else residual) * np.sin(2 * math.pi * freq * t)
+    ring = 0.06 * np.exp(-np.clip(t - rerelease, 0, None) / tau) * np.cos(2 * math.pi * 1360 * t)
+    vout = 0.9 + np.where(t < change, before, np.where(t < rerelease, 0.0, after + ring))
+    return t, [fsel, fsel], clock(t), rst, vout
+
+
+def test_retune_settle_of_a_decaying_ring():
+    tau = 0.6e-3
+    settle, change, rerelease, final = measure.retune_settle_ms(*retune_case(tau), VDD)
+    # the ring of 60 mV meets 10 mV (less the 1 mV residual) tau ln(60/9) after the release
+    expected = (2.23e-3 - 2.003e-3 + tau * math.log(60 / 9)) * 1e3
+    assert expected - 0.75 < settle <= expected + 0.05
+    assert change == pytest.approx(2.003e-3, abs=1e-6)
+    assert rerelease == pytest.approx(2.23e-3, abs=1e-6)
+    assert final == pytest.approx(0.9, abs=0.002)
+
+
+def test_retune_slower_ring_takes_longer():
+    fast = measure.retune_settle_ms(*retune_case(0.4e-3), VDD)[0]
+    slow = measure.retune_settle_ms(*retune_case(0.8e-3), VDD)[0]
+    assert slow > fast + 0.5
+
+
+def test_retune_code_that_never_loads_fails():
+    # the tone of code 3 stays on the output, so the output never settles within 10 mV
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.retune_settle_ms(*retune_case(tone_after=0.1), VDD)
+
+
+def test_retune_without_a_second_reset_fails():
+    with pytest.raises(measure.MeasureError, match="rise once after the code changes"):
+        measure.retune_settle_ms(*retune_case(rst_again=False), VDD)
+
+
+def test_retune_fsel_that_never_falls_fails():
+    t, fsel, clk, rst, vout = retune_case()
+    with pytest.raises(measure.MeasureError, match="every fsel bit"):
+        measure.retune_settle_ms(t, [fsel[0], np.full_like(t, VDD)], clk, rst, vout, VDD)
+
+
+def test_retune_command_line(tmp_path, monkeypatch, capsys):
+    t, fsel, clk, rst, vout = retune_case()
+    write_wave(tmp_path / "retune.txt", {"time": t, "v(fsel1)": fsel[0], "v(fsel0)": fsel[1],
+                                         "v(clk)": clk, "v(out)": vout, "v(xdut.rst)": rst})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["retune", "retune.txt", "--freq", "3846.7"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["tone_before_change_mv"]) == pytest.approx(100, rel=0.05)
+    assert float(lines["change_ms"]) == pytest.approx(2.003, abs=0.001)
+    assert 0.5 < float(lines["settle_ms"]) < 2.0
+    write_wave(tmp_path / "retune.txt", {"time": t, "v(fsel1)": fsel[0], "v(clk)": clk,
+                                         "v(out)": vout, "v(xdut.rst)": rst})
+    assert measure.main(["retune", "retune.txt"]) == 1

@@ -50,13 +50,54 @@ def test_absurd_capacitance_fails():
         bench.read_capacitances(printed(values))
 
 
+PARTS = capfile.read_capacitors(os.path.join(ROOT, "cells", "pbp_caps.spice")).parts
+
+
 def test_deck_drives_each_capacitor_alone():
-    deck = bench.capacitor_deck("header.spice", "cells.spice")
+    deck = bench.capacitor_deck("header.spice", "cells.spice", PARTS)
     assert deck.count("ac 1") == 12
     line = next(text for text in deck.splitlines() if text.startswith("x_1_CQ "))
     ports = line.split()[1:-1]
     assert ports[capfile.PORTS.index("cq_l")] == "n_1_CQ"
-    assert ports.count("0") == len(capfile.PORTS) - 1
+    assert ports.count("0") == len(ports) - 1
+
+
+@pytest.mark.parametrize("code, engaged", [(0, 3), (1, 2), (2, 1), (3, 0)])
+def test_deck_drives_the_engaged_banks(code, engaged):
+    deck = bench.capacitor_deck("header.spice", "cells.spice", PARTS, code)
+    for biquad, cap, node in ((1, "CA", "a_vg"), (1, "CB", "b_vg"), (2, "CA", "a_vg")):
+        line = next(text for text in deck.splitlines() if text.startswith(f"x_{biquad}_{cap} "))
+        ports = line.split()[1:-1]
+        names = list(capfile.PORTS) + capfile.bank_ports(PARTS[biquad])
+        assert ports[names.index(node)] == f"n_{biquad}_{cap}"
+        driven = [name for name, port in zip(names, ports) if port != "0" and "_b" in name]
+        assert len(driven) == engaged
+        assert all(name.startswith(cap.lower()) for name in driven)
+    line = next(text for text in deck.splitlines() if text.startswith("x_1_CI "))
+    ports = dict(zip(list(capfile.PORTS) + capfile.bank_ports(PARTS[1]), line.split()[1:-1]))
+    assert (ports["ci_b2"] == "n_1_CI") == (code <= 1)
+
+
+def test_estimate_follows_the_code_band():
+    plan = capfile.read_capacitors(os.path.join(ROOT, "cells", "pbp_caps.spice"))
+    f = np.linspace(1000, 5000, 161)
+    quiet = np.full_like(f, 1e-30)
+    code0 = bench.estimate(plan.capacitors("nom", 0), 27, f, quiet, 0)[1]
+    code1 = bench.estimate(plan.capacitors("nom", 1), 27, f, quiet, 1)[1]
+    code3 = bench.estimate(plan.capacitors("nom", 3), 27, f, quiet, 3)[1]
+    # the same kT/C density over a band 2^(k/2) wider, with the capacitors 2^(-k/2) smaller
+    assert 1.15 < code1 / code0 < 1.25
+    assert 1.6 < code3 / code0 < 1.9
+    # code 3's capacitors judged over code 0's band are far off its passband
+    assert bench.estimate(plan.capacitors("nom", 3), 27, f, quiet, 0)[1] > 2 * code3
+
+
+def test_density_must_cover_the_code_band(tmp_path):
+    path = tmp_path / "ota_noise.txt"
+    path.write_text("".join(f"{f:.1f} 1e-7\n" for f in np.linspace(1000, 2000, 11)))
+    bench.read_density(str(path))
+    with pytest.raises(bench.NoiseBenchError, match="not the 3393"):
+        bench.read_density(str(path), (3393.6, 4355.1))
 
 
 def test_density_is_squared_and_band_checked(tmp_path):

@@ -123,3 +123,20 @@ def test_read_margins_known_answer():
 def test_read_margins_missing_or_garbled_fails(log):
     with pytest.raises(stability.StabilityError):
         stability.read_margins(log)
+
+
+def test_code_deck_sets_the_code_once():
+    deck = "title\n.param stab_code=0\nvbank1 bank1 0 {stab_code <= 2 ? vdd : 0}\n"
+    assert ".param stab_code=3" in stability.code_deck(deck, 3)
+    assert ".param stab_code=0" not in stability.code_deck(deck, 3)
+    with pytest.raises(stability.StabilityError, match="exactly once"):
+        stability.code_deck("title\n", 3)
+    with pytest.raises(stability.StabilityError, match="exactly once"):
+        stability.code_deck(deck + ".param stab_code=0\n", 3)
+
+
+def test_committed_deck_has_its_code_line():
+    with open(stability.DECK) as handle:
+        text = handle.read()
+    assert text.count(".param stab_code=0") == 1
+    assert "{stab_code <= 2 ? vdd : 0}" in text

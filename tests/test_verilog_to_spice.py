@@ -88,3 +88,38 @@ def test_command_line_reports_error(tmp_path, capsys):
     status = verilog_to_spice.main([str(tmp_path / "absent.v"), str(tmp_path / "out.spice"), "--cells", str(SWAP_CELLS)])
     assert status == 1
     assert "error:" in capsys.readouterr().err
+
+
+def test_bus_port_bits_in_order(tmp_path):
+    print("a two-bit input bus written as sel1 sel0, its bits reaching the cells, an assign kept on the port")
+    out = tmp_path / "bus.spice"
+    verilog_to_spice.write_spice(CASES / "v2s_bus.v", SWAP_CELLS, out)
+    assert verilog_to_spice.subckt_pins(out, "v2s_bus") == ["clk", "sel1", "sel0", "y", "z", "vdd", "vss"]
+    assert instance_lines(out) == [
+        "Xu1 z sel1 vss vss vdd vdd y swap_nand",
+        "Xu2 clk sel0 vss vss vdd vdd z swap_nand",
+    ]
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("v2s_bus_whole.v", "bus port sel is connected whole"),
+        ("v2s_bus_taken.v", "net sel1 has the name of a bus port bit"),
+    ],
+)
+def test_bad_bus_netlists_fail(tmp_path, case, message):
+    print(f"expecting {case} to fail with '{message}'")
+    with pytest.raises(verilog_to_spice.NetlistError, match=message):
+        verilog_to_spice.write_spice(CASES / case, SWAP_CELLS, tmp_path / "out.spice")
+
+
+def test_subckt_pins_needs_exactly_one(tmp_path):
+    print("pins of a subcircuit written over two lines, then of one that is missing or twice")
+    path = tmp_path / "two.spice"
+    path.write_text(".subckt top a b\n+ c vdd vss\n.ends\n.subckt leaf x\n.ends\n.subckt leaf x\n.ends\n")
+    assert verilog_to_spice.subckt_pins(path, "top") == ["a", "b", "c", "vdd", "vss"]
+    with pytest.raises(verilog_to_spice.NetlistError, match="found 0"):
+        verilog_to_spice.subckt_pins(path, "absent")
+    with pytest.raises(verilog_to_spice.NetlistError, match="found 2"):
+        verilog_to_spice.subckt_pins(path, "leaf")

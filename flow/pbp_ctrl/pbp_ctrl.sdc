@@ -16,7 +16,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # registered outputs
-set registered [get_ports {rst rst_b clk_en}]
+# The bank enables decode the code register and move only under reset.
+set registered [get_ports {rst rst_b clk_en bank1 bank1_b bank2 bank2_b bank3 bank3_b}]
 set_output_delay -max [expr {0.2 * $period}] -clock clk $registered
 set_output_delay -min 0.0 -clock clk $registered
 
@@ -28,6 +29,11 @@ set_output_delay -min 0.0 -clock clk $registered
 set_input_delay 0.0 -clock clk [get_ports en]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+# asynchronous code
+# fsel has no timing relation to clk and feeds only the first stage of its
+# two-flop synchroniser, so every path from it is false.
+set_false_path -from [get_ports {fsel[*]}]
 
 # 5% derate on cells and nets
 set_timing_derate -early 0.95

@@ -3,7 +3,8 @@
 potbandpass is a fourth-order switched-capacitor bandpass filter macro for the SKY130 1.8 V
 devices. It passes 1.2 to 1.54 kHz with its centre at 1.36 kHz, runs from a 50 kHz clock and draws
 about 9 uA. One enable pin powers it down to nanoamperes and wakes it into a defined state, which
-suits the always-on vibration channel of a sensor chip.
+suits the always-on vibration channel of a sensor chip. A two-bit code, fsel, moves the centre to
+1.36 kHz × 2^(k/2) (1.36, 1.92, 2.72 or 3.85 kHz) with the same relative bandwidth.
 
 The filter is a Butterworth bandpass of two cascaded Fleischer-Laker biquads, each with two
 stray-insensitive two-phase integrators. Four identical folded-cascode OTAs, transmission-gate
@@ -16,6 +17,7 @@ Approximate Noise Computation for General Integrator-Based SC Filters", section 
 ```
              +------------+   pd, rst, rst_b    +------------------------------------------+
   en ------->|  pbp_ctrl  |-------------------->|                                          |
+  fsel ----->|            |-- bank1..3 (+inv.) to both biquads                            |
   clk ------>| (logic)    |--clk_gated,clk_en-->| pbp_clkgen --> p1, p1d, p2, p2d (+ inv.) |
              +------------+                     +------------------------------------------+
                                                       |phases            |phases
@@ -29,7 +31,8 @@ Approximate Noise Computation for General Integrator-Based SC Filters", section 
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| en | input | Enable, active high, asynchronous to clk |
+| en | input | Enable, active high, asynchronous to clk, low while vdd ramps |
+| fsel1, fsel0 | input | Centre-frequency code k, asynchronous to clk, may change at any time |
 | clk | input | 50 kHz clock, may run while en is low |
 | iref | input | 100 nA reference current into the pin |
 | vcm | input | Common-mode voltage, vdd/2 |
@@ -42,6 +45,11 @@ d_cosim, with bridges at its own pins whose levels, delays and edges come from t
 Its kit cells run at transistor level in the power-down bench and in the ctrl_sequence bench,
 which compares both at every corner. doc/ctrl_clkgen.md explains why.
 
+The code sets thermometer banks of the integrating capacitors of both biquads and one unit of
+the input capacitor of biquad 1 (doc/capplan.md). pbp_ctrl synchronises fsel, loads it into a
+code register only while the integrators are shorted, and shorts them again for a new code, so
+the output settles after a code change as it does after en rises (doc/ctrl_clkgen.md).
+
 Biquad 1 is drawn in Magic (`make layout`, doc/layout.md), and every whole-filter bench
 simulates its extracted netlist. Biquad 2 and the other blocks are schematics with estimated
 wire loads.
@@ -52,7 +60,7 @@ The figures below were printed by the sign-off run of `.ci/run` on a clean clone
 (`signoff run signoff/potbandpass.toml`, SIGNOFF PASS, and `signoff run signoff/biquad1.toml`,
 SIGNOFF PASS), and doc/datasheet.md is generated from its records. They are simulations in
 ngspice 45 of xschem leaf netlists with junction areas and estimated wire loads, with biquad 1
-extracted from its layout in every whole-filter bench (gain, -40.8, wake-up, supply, power-down,
+extracted from its layout in every whole-filter bench (gain, THD, wake-up, supply, power-down,
 agreement) and in the stability bench. The noise bench uses the schematic of both biquads. The
 rejection rows come from the real-number model, with its parameters from block simulations at
 the same corner. Noise is an estimate from .noise combined with the crossing-point kT/C measure,
@@ -71,7 +79,7 @@ because ngspice has no periodic noise analysis.
 | Bias nodes within 2% after en (us) | at most 200 | 11.5 | 11.5 | 13.0 | extracted biquad 1 | wake |
 | Output within 10 mV after en (ms) | at most 4 | 0.027 | 0.027 | 0.027 | extracted biquad 1 | wake |
 | Worst OTA phase margin (deg) | at least 60 | 71.4 | 73.2 | 70.5 | extracted biquad 1 | stability |
-| -40.8 at 300 mV peak (dB, stretch) | at most -55 | -40.8, missed | | | extracted biquad 1 | thd |
+| THD at 300 mV peak (dB, stretch) | at most -55 | -40.8, missed | | | extracted biquad 1 | thd |
 | Biquad 1 alone, extracted, gain less its plan (dB) | -0.5 to +0.5 | -0.042 | +0.003 | -0.061 | extracted | biquad1 |
 
 | Control logic | Limit | Figure | Bench |
@@ -84,7 +92,7 @@ because ngspice has no periodic noise analysis.
 
 The biquad 1 row comes from `signoff run signoff/biquad1.toml` (doc/layout.md), whose DRC (Magic
 and the kit's KLayout deck) found no error and whose LVS matched. In every whole-filter run the
-reset of the integrators fell once, 0.2 ms after en, and never rose again. The -40.8 row is a
+reset of the integrators fell once, 0.2 ms after en, and never rose again. The THD row is a
 stretch row and misses, as the plan expects at 300 mV (the internal integrators are scaled to
 +10 dB). The four planted faults (a missing iref clamp in pbp_bias, eleven lost units of CC in
 pbp_caps2, a reset count that wraps in pbp_ctrl and an unconnected unit capacitor in the layout of
@@ -101,7 +109,7 @@ took 246 s of CPU (doc/runtime.md, run X), and the whole CI run took 15.7 minute
 
 You need the machine's design tools on PATH (ngspice 45 with its XSPICE code models, xschem,
 Yosys, Icarus Verilog, Verilator, Magic, netgen, KLayout, OpenROAD and `signoff`), the SKY130 kit
-under $1.69K_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, and Python 3 with numpy (pytest for the
+under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, and Python 3 with numpy (pytest for the
 tests, matplotlib for the datasheet's curves).
 
 ```
@@ -115,7 +123,7 @@ what it prints in doc/. `make layout` draws biquad 1 into build/layout. `make ca
 reruns the capacitor planner and rewrites the generated include cells/pbp_caps.spice.
 
 `make model` runs the real-number model in Verilator at tt, with its parameters from that corner's
-block simulations, and writes its frequency response to build/model/response.csv. `make logic`
+block simulations, and writes the frequency response of every code to build/model/response_code0.csv to response_code3.csv (code 0 also to build/model/response.csv). `make logic`
 runs the RTL bench of pbp_ctrl and its reset test, and `make flow` places and routes pbp_ctrl with
 the stock OpenROAD flow. `make datasheet` writes doc/datasheet.md and its curves from the records
 of the last `signoff run` of both configurations (build/signoff/potbandpass and

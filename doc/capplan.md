@@ -96,13 +96,49 @@ The arrays hold 1165 units in all (40.128 pF nominal). The capacitance spread is
 
 Note that the low MIM corner removes 15% of a 4 µm unit's capacitance (13% for a 10 µm unit), so the measure at 70 C is 51.5 µV. That is above the 49 µV that the noise budget gives the measure at ff_hot. A total of 45 pF brings it to 49.7 µV (42.9 µV at 27 C) with the search still within 0.02 dB at all three check frequencies.
 
+## Centre-frequency codes
+
+The code fsel = k moves the centre to f_k = 1.36 kHz × 2^(k/2) with the same relative bandwidth. The response of a switched-capacitor filter depends only on fT, so the target of code k is the design of code 0 made for a clock period 2^(k/2) T. The planner keeps every switched capacitor of code 0 and changes only CA and CB of both biquads. With the switched capacitors fixed, CB follows from kQ = CQ/CB and CA from kC kF = CC CF / (CA CB), so each code has exactly one pair per biquad that puts its poles exactly at exp(s 2^(k/2) T).
+
+Exact poles alone do not hold the gain at f_k once ω0T is large, because CI/CB grows as CB shrinks. With every CI1 unit kept, code 3 reads +0.50 dB at its centre and A1 peaks at +10.55 dB. The planner therefore rounds each code's exact CA and CB with the same ±4 unit search as code 0 and may also take up to two units off CI1, never more than the code below it takes. A candidate is scored by its worst error against the code's own target at both band edges and f_k, among those within 0.05 dB at f_k. On a tie it keeps the most CI1 units, then the smallest move. Code 0 keeps the committed counts.
+
+Every banked capacitor is written as a fixed part and three thermometer banks, C = C_fix + C_b1 + C_b2 + C_b3. Bank n is engaged while k ≤ 3 - n, so code 0 uses every part and code 3 the fixed part alone. A bank's units carry their own instance names (XCA_B1_001 and so on) and the switched plate of a bank is the port `<cap>_b<n>` of its array. For CA and CB that is the top plate, which the biquad joins to the summing node through a series gate. For the CI1 bank it is the bottom plate, which a static gate joins to ci_l.
+
+The figures below were printed by `make capplan TOTAL=40p`. They come from the planner's ideal-switch, ideal-OTA model, and the noise is the crossing-point kT/C measure alone, over each code's passband and referred to the input by the gain at f_k.
+
+| Code | f_k | CA1 | CB1 | CI1 | CA2 | CB2 |
+|---|---|---|---|---|---|---|
+| 0 | 1360.0 Hz | 160 | 215 | 19 | 218 | 332 |
+| 1 | 1923.3 Hz | 112 | 153 | 19 | 153 | 235 |
+| 2 | 2720.0 Hz | 83 | 103 | 18 | 113 | 159 |
+| 3 | 3846.7 Hz | 55 | 77 | 18 | 81 | 110 |
+
+| Part | Fixed | Bank 1 | Bank 2 | Bank 3 |
+|---|---|---|---|---|
+| CA1 | 55 | 28 | 29 | 48 |
+| CB1 | 77 | 26 | 50 | 62 |
+| CI1 | 18 | 0 | 1 | 0 |
+| CA2 | 81 | 32 | 40 | 65 |
+| CB2 | 110 | 49 | 76 | 97 |
+
+| Code | Gain at f_k | Band edges | Centre error | Rejection at 0.441 f_k / 2.206 f_k | Peaks A1, B1, A2 | Noise, 27 C / 70 C low MIM |
+|---|---|---|---|---|---|---|
+| 0 | +0.044 dB | -2.971 / -2.996 dB | 0.061% | 34.59 / 33.82 dB | 10.08, 10.04, 10.23 dB | 44.4 / 51.5 µV |
+| 1 | -0.047 dB | -3.047 / -2.973 dB | 0.009% | 34.65 / 33.74 dB | 10.20, 10.07, 10.24 dB | 53.4 / 61.9 µV |
+| 2 | -0.015 dB | -2.961 / -3.075 dB | 0.128% | 34.35 / 33.34 dB | 9.41, 9.65, 9.86 dB | 64.1 / 74.4 µV |
+| 3 | +0.032 dB | -3.015 / -3.058 dB | 0.076% | 34.85 / 33.24 dB | 10.08, 9.76, 9.99 dB | 77.3 / 89.6 µV |
+
+The centre error is the geometric mean of the two edges 3 dB below the gain at f_k, against f_k. The search takes one unit off CI1 at codes 2 and 3, which the bank 2 unit of CI1 does. No internal node peaks more than 0.01 dB above code 0's largest (+10.23 dB), so the swing at 100 mV stays as code 0's. The kT/C measure grows slightly faster than the square root of the bandwidth (1.74 times code 0's at code 3 against 2^(3/4) = 1.68), because the fixed damping and input capacitors become a larger share of the smaller integrating ones.
+
 ## Library use
 
 Other scripts can import the planner as a library. The capacitances passed to the noise functions are in farads, so you can pass the values measured in ngspice at a corner together with that corner's temperature.
 
 | Function | Returns |
 |---|---|
-| `read_capacitors(path)` | unit counts per capacitor per biquad and the unit side. A missing, garbled or incomplete file raises CapacitorFileError naming the file and line |
+| `read_capacitors(path)` | unit counts of code 0 per capacitor per biquad, the unit side and each capacitor's parts. `counts_at(code)` and `capacitors(corner, code)` give a code's engaged counts and capacitances. A missing, garbled or incomplete file raises CapacitorFileError naming the file and line |
+| `codes.plan_codes(counts, total_f)` | the counts of every code and their split into a fixed part and banks |
+| `codes.figures(counts, code)` | a code's gain at f_k and the band edges, centre error, both rejections and internal peaks |
 | `response(capacitors, f_hz)` | complex out/in of the cascade. Only ratios matter, so unit counts work too |
 | `ktc_noise(capacitors, temperature_c)` | the in-band output mean square, the share of each integrator and the input-referred rms of equation (9) |
 | `ota_noise(capacitors, input_density)` | the same for the OTAs' own input noise (V²/Hz, one number, a function of frequency, or one of either per OTA in the order A1, B1, A2, B2) |

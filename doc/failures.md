@@ -154,3 +154,13 @@ CPU in its transistor run. The model's block runs, made first in the same folder
 times slower and reads 0.026 dB higher (doc/runtime.md, runs B and D). The bench now writes its
 own .spiceinit again just before the transistor run, and its gain at tt then matched the gain
 bench (+0.007 dB).
+
+## Figure names replaced in the README
+
+The README of the landing that added the datasheet read "-40.8" where it meant "THD" in three
+places and "$1.69K_ROOT" for "$PDK_ROOT". Its results had been filled in by replacing figure
+labels with their values from the sign-off run, and the replacement ran over the whole text
+rather than the table cells, so every "THD" became the THD figure (-40.8 dB) and the "PD" of
+"$PDK_ROOT" became the power-down figure (1.69 nA). The text was repaired by hand. The README's
+figures are now typed into their table, and the datasheet, which is generated, takes its
+figures from the run's records by row name.

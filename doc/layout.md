@@ -1,6 +1,6 @@
 # Layout of biquad 1
 
-The first biquad, pbp_biquad1, is drawn in Magic by one Tcl script, `layout/pbp_biquad1.tcl`. The script places the kit's own device generators (sky130::*_draw) and draws every wire itself, with no router. It writes `build/layout/pbp_biquad1.gds`, which signoff checks against the schematic in `cells/pbp_biquad.spice` and extracts for simulation. The layout is never committed.
+The first biquad, pbp_biquad1, is drawn in Magic by one Tcl script, `layout/pbp_biquad1.tcl`. The script places the kit's own device generators (sky130::*_draw) and draws every wire itself, with no router. It holds the capacitor banks of the programmable centre frequency and their switches. It writes `build/layout/pbp_biquad1.gds`, which signoff checks against the schematic in `cells/pbp_biquad.spice` and extracts for simulation. The layout is never committed.
 
 ![pbp_biquad1, drawn](biquad1_layout.png)
 
@@ -12,63 +12,101 @@ You rebuild the layout with
 make layout
 ```
 
-which runs `magic -dnull -noconsole` with the kit's `sky130A.magicrc` and fails unless the script reaches its end. `signoff extract signoff/biquad1.toml pbp_biquad1` matches the layout against the schematic in seconds and writes the extracted netlist to `build/extracted/pbp_biquad1.spice`. `signoff run signoff/biquad1.toml` runs the whole check: Magic DRC with the full rules, the kit's KLayout deck, LVS, capacitance extraction, the biquad 1 bench at three corners and the planted layout fault.
+which runs `magic -dnull -noconsole` with the kit's `sky130A.magicrc` and fails unless the script reaches its end. The script prints the centroid of every capacitor part as it places the array. `make layout` then runs Magic's antenna check (`layout/antenna.tcl`) on the written GDS with the kit's rules, lists every error, and removes the GDS and fails unless there are none. The sign-off runs no antenna rules, so this is the only antenna check.
+
+`signoff extract signoff/biquad1.toml pbp_biquad1` matches the layout against the schematic in seconds and writes the extracted netlist to `build/extracted/pbp_biquad1.spice`. `signoff run signoff/biquad1.toml` runs the whole check: Magic DRC with the full rules, the kit's KLayout deck, LVS, capacitance extraction, the biquad 1 bench at three corners and the planted layout fault. `make layout-png` redraws the picture above from the GDS.
 
 ## Floorplan
 
-The block is 623.7 µm wide and 178.2 µm high. The transistors sit on the left in five rows, the capacitor array on the right, and a column of vertical trunks between them.
+The block is 647.5 µm wide and 172.0 µm high. The transistors sit on the left in eight rows, then a column of vertical trunks, the capacitor array, and the two compensation capacitors on the right.
 
 | Region | Contents |
 |---|---|
-| Row 1 (bottom) | The 14 transmission gates, n and p finger side by side |
-| Rows 2 and 3 | OTA A, n-channel row and p-channel row |
-| Rows 4 and 5 | OTA B, the same two rows |
-| Trunks | One metal 2 column for each net, carrying the port labels |
-| Array | pbp_caps1, 29 columns of 19 units inside a ring of dummy units |
-| Under the rows | The two 27 µm compensation capacitors |
+| Row 1 (bottom) | The 14 transmission gates of the switched capacitors and the resets, n and p finger side by side (105 µm) |
+| Rows 2 to 4 | OTA A, its n-channel row (224 µm) and its two p-channel rows (175 and 184 µm) |
+| Rows 5 to 7 | OTA B, the same three rows |
+| Row 8 (top) | The 14 bank switches, 12 for the banks of CA and CB and 2 for the bank of CI (105 µm) |
+| Trunks | One metal 2 column for every net but those inside one OTA, carrying the port labels |
+| Array | pbp_caps1, 41 columns of 19 units inside a ring of dummy units |
+| Right of the array | The two 27 µm compensation capacitors, one above the other |
 
-Every transistor finger is drawn by the generator with nf = 1 and its own guard ring, which ties the body to vss (n-channel) or vdd (p-channel). Source and drain leave under the ring on metal 1 and rise on metal 2 beside it, and the gate and the ring tap rise on metal 2 from the top. Above each row lies a routing channel with one metal 3 track for every net of the row, and each pin runs straight up to its track. The tracks run on to the trunks, so that a net joins its other rows, the array and its port there. vss is the only net that taps the substrate.
+Every transistor finger is drawn by the generator with nf = 1 and its own guard ring, which ties the body to vss (n-channel) or vdd (p-channel). Source and drain leave under the ring on metal 1 and rise on metal 2 beside it, and the gate and the ring tap rise on metal 2 from the top. Above each row lies a routing channel with one metal 3 track for every net of the row, and each pin runs straight up to its track. vss is the only net that taps the substrate.
 
-The array holds one capacitor in each column. The top plates of a column are joined on metal 4 and leave on a metal 5 riser to a metal 4 bus above the array (a_vg, b_vg, cf_r, b_r). The bottom plates leave the same way to the buses below the array (va, out, cf_l, cc_l, ci_l, cq_l), with the vss bus nearest the ring. The buses end on the trunks.
+A net that leaves its row runs on along its track to its trunk, where it joins its other rows, the array and its port. The nets inside one OTA (fa, fb, mirror, tail, na, nb) have no trunk. A net in more than one row of its OTA crosses the rows between on a metal 4 jumper at the middle of its pins. Each OTA's current sources M4 and M5 fill two p-channel rows of ten fingers each, so the widest row is now the n-channel row.
+
+The bank switches sit in the top row, right below the buses of the summing nodes. In every channel the summing nodes and the bank plates that join them (a_vg, b_vg, cf_r, b_r, ca_b1 to cb_b3) take the top tracks above the vss track, away from every output, input and clock track. The bank enables take the lowest tracks of their channel and the trunks farthest from those of the summing nodes. A first drawing of the banks ran the tracks of ca_b2, cb_b1 and cb_b2 beside those of va and out in the bank row's channel. That added about 30 fF to each of those banks, so CA and CB grew by 0.7% and 0.8% against the other capacitors, and biquad 1 read 0.39 dB below its plan at tt and 0.47 dB below at ff_hot in the sign-off run of that drawing.
+
+The array holds one capacitor part in each column. The top plates of a column are joined on metal 4 and leave on a metal 5 riser to a metal 4 bus above the array (a_vg, b_vg, cf_r, b_r, ca_b1, ca_b2, ca_b3, cb_b1, cb_b2, cb_b3). The bottom plates leave the same way to the buses below the array (va, out, cf_l, cc_l, ci_l, cq_l, ci_b2), with the vss bus nearest the ring. The buses end on the trunks, and those of va, out and vss run on to the compensation capacitors.
 
 ## Matching
 
 | Element | Measure |
 |---|---|
 | Unit capacitors | Every capacitor is built from the 4 µm unit of the plan, with the same surroundings on each unit |
-| Array | Each capacitor's columns are placed in pairs about the centre column (CI), and a part-filled column holds its units in the rows of its partner turned by 180°. The centroid of every capacitor lies within 1.4 µm of the centre of the array, against a unit pitch of 7.9 µm by 5.8 µm. CA and CB alternate outwards |
+| Parts | Each integrating capacitor is split into its fixed part and its three banks (CA, CA_B1 to CA_B3, CB, CB_B1 to CB_B3), and CI into its fixed part and its bank unit (CI, CI_B2). Every part has columns of its own |
+| Array | The columns of every part lie in pairs about the centre column, and the script chooses the first row of each column so that the part's row centroid lies on the middle row. A part of an odd count has one pair whose columns differ by a unit, placed near the centre, and a second pair, so that its rows can balance |
+| Column orientation | The columns are mirrored about the centre column and alternate on each side. Neighbouring columns face each other with their top plates or with their bottom plates, so a summing node never runs beside the other integrator's output |
 | Dummy units | A ring of dummy units surrounds the array, and the unused places of the part-filled columns are dummies too. Both plates of every dummy are tied to vss |
-| Column orientation | Every other column is mirrored, so neighbouring columns face each other with their top plates or with their bottom plates. A summing node never runs beside the other integrator's output |
 | Input pair | M1 and M2, four fingers each, interdigitated ABBAABBA between two dummies, with the tail transistor M3 split into five fingers on each side |
-| Current sources | M4 and M5, ten fingers each, in ABBA order between two dummies |
+| Current sources | M4 and M5, ten fingers each, ABBAABBAAB in the lower p-channel row and BAABBAABBA in the upper one, between dummies, so that both share one centroid |
+| Folding nodes | fa and fb join their rows inside the OTA on neighbouring tracks of the same length, between two nets that run the whole row (vdd and vbp, or vbn and the tail), with their jumpers side by side |
 | Mirror | M10 and M11 side by side between two dummies |
-| Summing nodes | a_vg, b_vg, cf_r and b_r take the top tracks of every channel, above the vss track, away from every output, input and clock track |
+| Summing nodes | a_vg, b_vg, cf_r, b_r and the bank plates take the top tracks of every channel, above the vss track |
+
+The script prints the centroid of every part against the centre of the array, computed from the placed units with each unit's plate where it lies in its mirrored cell. `make layout` printed:
+
+| Part | Units | x offset (µm) | y offset (µm) |
+|---|---|---|---|
+| CI | 18 | 0.00 | 0.00 |
+| CI_B2 | 1 | -0.73 | 0.00 |
+| CQ | 6 | 0.00 | 0.00 |
+| CF | 25 | -0.35 | 0.00 |
+| CC | 34 | 0.00 | 0.00 |
+| CA | 55 | -0.56 | 0.00 |
+| CA_B1 | 28 | 0.00 | 0.00 |
+| CA_B2 | 29 | -0.52 | 0.00 |
+| CA_B3 | 48 | 0.00 | 0.00 |
+| CB | 77 | -0.32 | 0.00 |
+| CB_B1 | 26 | 0.00 | 0.00 |
+| CB_B2 | 50 | 0.00 | 0.00 |
+| CB_B3 | 62 | 0.00 | 0.00 |
+
+Every part lies on the middle row, and every centroid lies within 0.73 µm of the centre of the array, against a unit pitch of 7.9 µm by 5.8 µm. The parts of an odd count (CF, CA_B2, CB, CA) keep the one unit by which their two columns differ, at 7.9 µm to 31.6 µm from the centre. The single unit of CI_B2 sits in the middle of the centre column, and the plate of the kit's unit lies 0.73 µm off the centre of its cell.
+
+The mirror M10 and M11 is still drawn as one finger each. An ABBA pair needs two fingers of each. Two 1 µm fingers fall into another model bin than today's 2 µm finger, so the OTA of both biquads would change and every figure of the whole filter would need a new run. Two 2 µm fingers would double the mirror's gate capacitance. Both are changes to the OTA's schematic, which is not part of this layout.
 
 Each finger is exactly as wide as one finger of the schematic (W/nf), because the kit's models are binned on the finger width. LVS compares only the total width, so it cannot catch this. A first layout drew M3, M4 and M5 with 5 µm fingers: a single 5 µm finger of the 11 µm long current source conducts less than half the current of five 1 µm fingers, the folded nodes of OTA A sat at 42 mV instead of 1.54 V, and biquad 1 read 22.8 dB below its plan although LVS matched.
 
+## Antennas
+
+The nets that reach only thin gates are the eight phases, rst, rst_b, pd and the six bank enables. Their metal 3 tracks run up to about 225 µm from the rows to the trunks, and the only gates on them are 0.15 µm switch gates and the park devices (0.42 µm by 0.5 µm). Each of these tracks is broken beside every gate, where the gate keeps a short metal 3 island of its own, and a metal 4 bridge joins the island to the track on either side. While metal 3 is etched, no gate then meets more than its island. Drawn without the breaks, the same layout gives 168 antenna errors in Magic's check and `make layout` fails, and the drawing before the banks gave 150 errors on 12 nets.
+
 ## Results
 
-The figures below come from one run of `signoff run signoff/biquad1.toml` (signoff 1.6c) on the layout that `make layout` built from `layout/pbp_biquad1.tcl`. The gain figures are simulations of the extracted layout of biquad 1, with the clock generator and the bias as schematics.
+The figures below come from one run of `signoff run signoff/biquad1.toml` (signoff 1.6c) on the layout that `make layout` built from `layout/pbp_biquad1.tcl`, and from the output of that `make layout`. The gain figures are simulations of the extracted layout of biquad 1 at code 0, every bank engaged, with the clock generator and the bias as schematics.
 
 | Check | Result |
 |---|---|
 | Magic DRC, full rules | 0 errors |
 | KLayout DRC, kit deck | 0 errors |
-| LVS | 513 devices and 20 ports match |
-| Area | 111,134 µm² (623.7 µm × 178.2 µm) |
-| Extracted wiring capacitance | 5120 fF |
-| Planted fault (open CI unit) | caught by LVS |
+| Magic antenna check (`make layout`) | 0 errors |
+| LVS | 541 devices and 26 ports match |
+| Area | 111,398 µm² (647.5 µm × 172.0 µm) |
+| Area before the banks | 111,134 µm² (623.7 µm × 178.2 µm) |
+| Extracted wiring capacitance | 6034 fF |
+| Wiring of fa and fb, OTA A and OTA B | 97.7 fF and 98.7 fF (154.7 fF and 134.2 fF in the first drawing of the banks) |
+| Planted fault (open CI units) | caught by LVS |
 
-The bench `benches/biquad1.sp` drives biquad 1 alone through 1 kΩ at 100 mV peak and 1.36 kHz, loaded by the input switches and CI of biquad 2. It takes the gain from the output values at the end of phase 2 over the last two input periods, 7 ms after the reset falls, and subtracts the gain that the capacitor plan predicts from the committed unit counts (+6.953 dB). A run fails when the 1.36 kHz component still moves by more than 0.05 dB between its last two periods.
+The bench `benches/biquad1.sp` drives biquad 1 alone through 1 kΩ at 100 mV peak and 1.36 kHz, with the bank enables of code 0 driven through 1 kΩ, loaded by the input switches and CI of biquad 2. It takes the gain from the output values at the end of phase 2 over the last two input periods, 7 ms after the reset falls, and subtracts the gain that the capacitor plan predicts from the committed unit counts (+6.953 dB). A run fails when the 1.36 kHz component still moves by more than 0.05 dB between its last two periods.
 
 | Corner | Gain (dB) | Error against the plan (dB) | Change over the last period (dB) |
 |---|---|---|---|
-| tt, 1.8 V, 27 °C | 6.912 | -0.042 | 0.005 |
-| ss_cold, 1.62 V, 0 °C | 6.956 | +0.003 | 0.001 |
-| ff_hot, 1.98 V, 70 °C | 6.893 | -0.061 | -0.001 |
+| tt, 1.8 V, 27 °C | 6.869 | -0.085 | 0.005 |
+| ss_cold, 1.62 V, 0 °C | 6.885 | -0.068 | 0.006 |
+| ff_hot, 1.98 V, 70 °C | 6.840 | -0.114 | 0.005 |
 
-The bar is ±0.5 dB at every corner. With the schematic in place of the layout, the same bench read -0.116 dB at tt with the earlier Fourier measure over the whole waveform, against -0.124 dB for the extracted layout with that measure.
+The bar is ±0.5 dB at every corner. With the schematic in place of the layout, `signoff sim signoff/biquad1.toml biquad1 --corner tt --schematic` read -0.056 dB.
 
-Magic adds 1.74 fF of fringe between the plates of every unit on top of the kit's model, which already holds a perimeter term. It is the same on every unit, so it leaves the ratios unchanged. The rest of the wiring between the plates of each capacitor comes to about 1.3% of it, for every capacitor alike.
+Magic adds 1.74 fF of fringe between the plates of every unit on top of the kit's model, which already holds a perimeter term. It is the same on every unit, so it leaves the ratios unchanged. The rest of the wiring between the plates of each capacitor comes to 1.38% of CA, 1.37% of CB and 1.21% to 1.26% of CF, CC, CI and CQ.
 
-The whole filter simulates the extracted biquad 1 in every bench that holds pbp_biquad1. `signoff sim signoff/potbandpass.toml gain --corner tt --samples 0` gave a gain of +0.007 dB at tt with it. The stability bench builds its own copies of the biquad core and still uses the schematic with estimated wire loads.
+Every bench of the whole filter that holds pbp_biquad1 simulates its extracted layout, the stability bench included. `benches/stability.py` takes biquad 1 from the netlist that signoff hands it, which is the extracted layout, and opens the OTAs' inverting inputs there for its probes. The whole-filter benches have not been run on this drawing.
