@@ -85,8 +85,10 @@ typ: build
 # real-number model at tt, its parameters from that corner's block simulations,
 # with the response of every code copied to build/model
 .PHONY: model
+# signoff sim judges every row at every code, and the rows of 600 Hz and 3 kHz print at code 0
+# only, so its verdict is ignored here. A code whose run wrote no response fails the copy.
 model: netlists
-	signoff sim $(CONFIG) model --corner tt --at fsel=0,1,2,3 -j 2
+	-signoff sim $(CONFIG) model --corner tt --at fsel=0,1,2,3 -j 2
 	@mkdir -p build/model
 	cp build/signoff/potbandpass.sim.model/spec/model/tt_fsel_0.0/response.csv build/model/response.csv
 	for code in 0 1 2 3; do \

@@ -160,7 +160,9 @@ counts.
        four parts each grows biquad 1 by about four columns.
      - low
      - Two parts of one capacitor may share a part-filled column pair where the centroids hold.
-     - pbp_biquad1.area_um2 of the biquad1 sign-off, before and after (``doc/layout.md``).
+     - pbp_biquad1.area_um2 of the biquad1 sign-off, before and after (``doc/layout.md``):
+       111,134 µm² without banks, 122,662 µm² with them and with the shields between the bank
+       plates.
    * - P5
      - The code register could load at the clock edge where rst falls, so a code arriving one
        period before the end of the count would switch a bank after the reset switches open.
@@ -192,8 +194,9 @@ Repairs found at the review of the last landing
        transistors and the model over different windows.
      - Both sides are measured over the same window, and the agreement bench also compares the
        response at 600 Hz and 3 kHz.
-     - The model_agreement row, and the agreement_skirts row of the project's own configuration
-       at tt.
+     - The model_agreement row, and the agreement_600 and agreement_3k rows of the project's own
+       configuration at tt (at most 0.25 dB, the shift of a 1% error in the integrating
+       capacitors).
    * - The reset test started only with en low. With en high from time 0 the counter and rst
        flip-flops stay unknown.
      - ``doc/ctrl_clkgen.md`` and the datasheet state that en must be low while vdd ramps. The
@@ -214,8 +217,16 @@ Repairs found at the review of the last landing
        the printed figures.
      - ``make layout`` in CI.
    * - The mirror M10/M11 was drawn A then B, and the folding nodes carried unequal wiring.
-     - See ``doc/layout.md``.
+     - The folding nodes are joined between the OTA's rows on mirrored tracks (97.7 and 98.7 fF).
+       The mirror stays A then B, because two fingers each would move it into another model bin
+       of the kit or double its gate capacitance; ``doc/layout.md`` gives the reason.
      - The biquad1 sign-off.
+   * - Found while building: the first drawing of the banks let bank top plates couple to the
+       summing nodes, the OTA outputs and each other (up to 60 fF), so at codes 1 to 3 the
+       extracted filter read 0.45 to 0.76 dB below the model.
+     - vss shields between every pair of summing or bank-plate tracks, straps and buses.
+     - ``scripts/bank_coupling.py`` on the extracted netlist (``doc/layout.md``), and the
+       tune_agreement row at every corner.
    * - ``doc/layout.md`` said the stability bench used the schematic biquad 1.
      - Corrected: it uses the extracted one.
      - Read in ``doc/layout.md``.

@@ -15,6 +15,10 @@ proc rect {layer x1 y1 x2 y2} {
     box [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
     paint $layer
 }
+proc clear {layer x1 y1 x2 y2} {
+    box [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
+    erase $layer
+}
 proc sq {layer x y size} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -106,13 +110,17 @@ proc finger_cell {model w l} {
 # draw a row of fingers and its channel
 # Every net of the row has one m3 track in the channel above it, and each pin a straight m2 stub up to its track.
 set tracks [dict create]
-set summing {a_vg b_vg cf_r b_r ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3}
+set shield_tracks [list]
+# list the summing nets in the order of their buses above the array, from the bottom
+# Their trunks run in the reverse order and their channel tracks in the same order, so that no
+# summing bus or track crosses the trunk of another summing net.
+set summing {b_r b_vg a_vg cf_r ca_b2 ca_b3 cb_b2 cb_b3 ca_b1 cb_b1}
 proc track_add {net x y} {
     global tracks
     dict lappend tracks $net [list $x $y]
 }
 proc draw_row {fingers x0 ybase} {
-    global summing
+    global summing shield_tracks
     set x $x0
     set stubs [list]
     set top $ybase
@@ -160,8 +168,9 @@ proc draw_row {fingers x0 ybase} {
     foreach s $stubs { set n [lindex $s 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
     set rest [list]; set upper [list]
     foreach n $nets {
-        if {$n in $summing} { lappend upper $n } elseif {$n ne "vss"} { lappend rest $n }
+        if {$n ni $summing && $n ne "vss"} { lappend rest $n }
     }
+    foreach n $summing { if {$n in $nets} { lappend upper $n } }
     set rest [concat [lsearch -all -inline -regexp $rest {^bank}] [lsearch -all -inline -not -regexp $rest {^bank}]]
 
     # Put fa and fb side by side between the first two nets of the row, which run its whole length
@@ -171,11 +180,29 @@ proc draw_row {fingers x0 ybase} {
         set others [lsearch -all -inline -not -regexp $rest {_f[ab]$}]
         set rest [concat [lindex $others 0] [lsort $legs] [lrange $others 1 end]]
     }
-    set nets [concat $rest vss $upper]
+
+    # Shield each summing track from the next with a vss track. A bank plate beside another
+    # summing node or a plate of another bank becomes an integrating error at some code.
+    set nets [concat $rest vss]
+    foreach n $upper {
+        if {[lindex $nets end] ne "vss"} { lappend nets shield }
+        lappend nets $n
+    }
     set y0 [expr {$top + 1.2}]
     set track_y [dict create]
+    set upper_x [list]
+    foreach s $stubs { if {[lindex $s 0] in $upper} { lappend upper_x [lindex $s 1] } }
     set k 0
-    foreach n $nets { dict set track_y $n [expr {$y0 + 0.8 * $k}]; incr k }
+    foreach n $nets {
+        set y [expr {$y0 + 0.8 * $k}]
+        if {$n eq "shield"} {
+            set x1 [expr {[tcl::mathfunc::min {*}$upper_x] - 0.7}]
+            lappend shield_tracks [list $x1 $y [lindex $nets [expr {$k - 1}]] [lindex $nets [expr {$k + 1}]]]
+        } else {
+            dict set track_y $n $y
+        }
+        incr k
+    }
     foreach s $stubs {
         lassign $s n sx sy
         set yt [dict get $track_y $n]
@@ -275,18 +302,27 @@ proc broken_track {xs xt y} {
 }
 
 # run every track on to its trunk, one m2 column for each net
-# The bank enables take the trunks farthest from the summing nodes' trunks.
+# The bank enables take the trunks farthest from the summing nodes' trunks, and a vss shield
+# trunk stands after every summing trunk.
 proc draw_tracks {xtrunk0} {
-    global tracks trunk_x summing gate_only
+    global tracks trunk_x summing gate_only shield_tracks shield_trunks
     set enables {bank1 bank1_b bank2 bank2_b bank3 bank3_b}
     set trunk_x [dict create]
-    set k 0
-    set order [concat vss $summing vcm vdd]
+    set shield_trunks [list]
+    set order [list vss]
+    foreach net [lreverse $summing] { lappend order $net shield }
+    lappend order vcm vdd
     foreach net [lsort [dict keys $tracks]] {
         if {$net ni $order && $net ni $enables && ![string match ota_* $net]} { lappend order $net }
     }
+    set k 0
     foreach net [concat $order $enables] {
-        dict set trunk_x $net [expr {$xtrunk0 + 0.9 * $k}]
+        set x [expr {$xtrunk0 + 0.9 * $k}]
+        if {$net eq "shield"} {
+            lappend shield_trunks [list $x [lindex $order [expr {$k - 1}]]]
+        } else {
+            dict set trunk_x $net $x
+        }
         incr k
     }
     set ys [dict create]
@@ -310,6 +346,16 @@ proc draw_tracks {xtrunk0} {
             via2 $xt $y
             dict lappend ys $net $y
         }
+    }
+
+    # run each shield track on to the first shield trunk beyond the trunks of both its neighbours
+    foreach shield $shield_tracks {
+        lassign $shield x1 y below above
+        set reach [expr {max([dict get $trunk_x $below], [dict get $trunk_x $above])}]
+        set xs [lmap t $shield_trunks { expr {[lindex $t 0] > $reach ? [lindex $t 0] : [continue]} }]
+        set xs [lindex [lsort -real $xs] 0]
+        hwire m3 $x1 $xs $y 0.4
+        via2 $xs $y
     }
     return $ys
 }
@@ -377,18 +423,21 @@ proc gate_row {gates} {
 set switch_row [gate_row $switches]
 
 # list the bank switches, a series gate to the summing node and a shorting gate to the output for each bank
+# A gate {a b} lays its pins out as b a a b, and the gates are ordered so that a summing node's pins
+# meet only its own bank plate or itself, never the output beside it.
 set banks {
-    {ca_b1 a_vg bank1 bank1_b} {ca_b1 va bank1_b bank1} {ca_b2 a_vg bank2 bank2_b} {ca_b2 va bank2_b bank2}
-    {ca_b3 a_vg bank3 bank3_b} {ca_b3 va bank3_b bank3} {ci_b2 ci_l bank2 bank2_b} {ci_b2 vcm bank2_b bank2}
-    {cb_b1 b_vg bank1 bank1_b} {cb_b1 out bank1_b bank1} {cb_b2 b_vg bank2 bank2_b} {cb_b2 out bank2_b bank2}
-    {cb_b3 b_vg bank3 bank3_b} {cb_b3 out bank3_b bank3}
+    {ca_b1 va bank1_b bank1} {a_vg ca_b1 bank1 bank1_b} {ca_b2 va bank2_b bank2} {a_vg ca_b2 bank2 bank2_b}
+    {ca_b3 va bank3_b bank3} {a_vg ca_b3 bank3 bank3_b} {ci_b2 vcm bank2_b bank2} {ci_b2 ci_l bank2 bank2_b}
+    {cb_b1 out bank1_b bank1} {b_vg cb_b1 bank1 bank1_b} {cb_b2 out bank2_b bank2} {b_vg cb_b2 bank2 bank2_b}
+    {cb_b3 out bank3_b bank3} {b_vg cb_b3 bank3 bank3_b}
 }
 set bank_row [gate_row $banks]
 
 # draw the transistor rows
 # The rows sit between the bottom and the top buses of the array, so that no track meets a bus.
 set bus_pitch 1.8
-set top_buses {a_vg b_vg cf_r b_r ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3}
+set top_pitch 2.4
+set top_buses $summing
 set bottom_buses {vss va out cf_l cc_l ci_l cq_l ci_b2}
 set ay0 [expr {[llength $bottom_buses] * $bus_pitch + 7.0}]
 
@@ -402,7 +451,7 @@ foreach row [concat [list $switch_row] [ota_rows ota_a a_vg va] [ota_rows ota_b 
 set stack_top $y
 set xtrunk0 [expr {$xmax + 2.0}]
 set ys [draw_tracks $xtrunk0]
-set xtrunk_end [expr {$xtrunk0 + 0.9 * [dict size $trunk_x]}]
+set xtrunk_end [expr {$xtrunk0 + 0.9 * ([dict size $trunk_x] + [llength $shield_trunks])}]
 
 # plan the capacitor array
 # Every part of a capacitor (a fixed part or a bank) has its own columns, placed in pairs
@@ -554,6 +603,14 @@ for {set c -1} {$c <= $ncol} {incr c} {
     }
 }
 
+# shield every column from the next with an m4 vss strap in the gap between them
+# Every second gap has the top-plate straps of two parts on either side for the whole column height.
+for {set c -1} {$c < $ncol} {incr c} {
+    lassign [unit_xy $c -1] x y1
+    lassign [unit_xy $c $rows] x y2
+    vwire m4 [expr {$x + 0.5 * $pitch_x}] $y1 $y2 0.8
+}
+
 # draw the buses
 # The compensation capacitors sit beside the array, so the buses of their nets run on to them.
 lassign [bbox [dict get $comp metal3]] kx1 ky1 kx2 ky2
@@ -570,16 +627,47 @@ foreach net $bottom_buses {
 set ytop [expr {max($ay0 + ($rows + 1.5) * $pitch_y, $stack_top) + 3.0}]
 set k 0
 foreach net $top_buses {
-    dict set bus_y $net [expr {$ytop + $k * $bus_pitch}]
+    dict set bus_y $net [expr {$ytop + $k * $top_pitch}]
     incr k
 }
+# run every bus out from its trunk
+# The top buses run on m3 under an m4 vss sheet, because every riser that crossed an m4 bus
+# coupled to it by about 0.5 fF. Each riser reaches its own bus through a hole in the sheet.
 dict for {net y} $bus_y {
     set x2 $xa_right
     if {[dict exists $xa_far $net]} { set x2 [dict get $xa_far $net] }
-    hwire m4 [dict get $trunk_x $net] $x2 $y 1.4
-    via3 [dict get $trunk_x $net] $y
+    if {$net in $top_buses} {
+        hwire m3 [dict get $trunk_x $net] $x2 $y 0.6
+    } else {
+        hwire m4 [dict get $trunk_x $net] $x2 $y 1.4
+        via3 [dict get $trunk_x $net] $y
+    }
     via2 [dict get $trunk_x $net] $y
     dict lappend ys $net $y
+}
+
+# shield each top bus from the next with an m3 vss line tied to the vss trunk and to the sheet
+set xv [dict get $trunk_x vss]
+foreach net [lrange $top_buses 0 end-1] {
+    set y [expr {[dict get $bus_y $net] + 0.5 * $top_pitch}]
+    hwire m3 $xv $xa_right $y 0.4
+    via2 $xv $y
+    via3 [expr {$xa_right - 0.5}] $y
+    dict lappend ys vss $y
+}
+
+# cover the top buses with the vss sheet
+set sheet_y1 [expr {[dict get $bus_y [lindex $top_buses 0]] - 0.5 * $top_pitch - 1.0}]
+set sheet_y2 [expr {[dict get $bus_y [lindex $top_buses end]] + 0.5 * $top_pitch + 1.0}]
+rect m4 [expr {$xv - 0.2}] $sheet_y1 [expr {$xa_right + 0.2}] $sheet_y2
+
+# run each shield trunk from the vss bus up to the bus of the summing net on its left
+foreach t $shield_trunks {
+    lassign $t x left
+    set y1 [dict get $bus_y vss]
+    vwire m2 $x $y1 [dict get $bus_y $left] 0.4
+    via2 $x $y1
+    via3 $x $y1
 }
 
 # tie the ring to vss at both bottom corners
@@ -589,6 +677,7 @@ foreach c [list -1 $ncol] {
 }
 
 # join each column's top plates and bottom plates on m4 and lead them out on m5 to their buses
+set riser_start [dict create]
 dict for {c spec} $columns {
     lassign $spec cap n
     lassign [dict get $parts $cap] top bottom
@@ -598,16 +687,45 @@ dict for {c spec} $columns {
     lassign [unit_xy $c $rlo] x ylo
     lassign [unit_xy $c $rhi] x yhi
     set ygap [expr {$yhi + 0.5 * $pitch_y}]
+    dict set riser_start $c $ygap
     rect m4 [at $c $x $strip_x1] $ylo [at $c $x $strip_x2] [expr {$ygap + 0.59}]
     rect m4 [at $c $x $bx1] [expr {$ylo - 2.14}] [at $c $x $bx2] [expr {$yhi + 2.14}]
-    set xt [at $c $x [expr {$tx1 + 1.45}]]
+    # Keep the riser 0.35 um in from the edge of its strap, so that an m5 shield fits between
+    # two facing risers at the m5 spacing.
+    set xt [at $c $x [expr {$tx1 + 1.8}]]
     via4 $xt $ygap
     vwire m5 $xt $ygap [dict get $bus_y $top] 1.6
+    clear m4 [expr {$xt - 1.1}] [expr {[dict get $bus_y $top] - 1.1}] [expr {$xt + 1.1}] [expr {[dict get $bus_y $top] + 1.1}]
     via4 $xt [dict get $bus_y $top]
+    via3 $xt [dict get $bus_y $top]
     set xb [at $c $x [expr {($bx1 + $bx2) / 2.0}]]
     via4 $xb $ylo
     vwire m5 $xb $ylo [dict get $bus_y $bottom] 1.6
     via4 $xb [dict get $bus_y $bottom]
+}
+
+# shield the top-plate risers from each other with an m5 vss strip in every column gap
+# Risers 4 um apart across a gap where the top plates face each other, and 8 um apart across a
+# gap where the bottom plates face, still couple within the extraction's 8 um halo. Where the
+# bottom plates face, the strip starts above both columns, clear of their bottom-plate risers.
+for {set c 0} {$c < $ncol - 1} {incr c} {
+    set ytop_bus 0.0
+    foreach side [list $c [expr {$c + 1}]] {
+        set top [lindex [dict get $parts [lindex [dict get $columns $side] 0]] 0]
+        set ytop_bus [expr {max($ytop_bus, [dict get $bus_y $top])}]
+    }
+    lassign [unit_xy $c -1] x y1
+    lassign [unit_xy $c $rows] x y2
+    set xs [expr {$x + 0.5 * $pitch_x}]
+    if {[flip $c] < 0 && [flip [expr {$c + 1}]] > 0} {
+        vwire m5 $xs $y1 $ytop_bus 1.6
+        via4 $xs $y1
+    } else {
+        set start [expr {max([dict get $riser_start $c], [dict get $riser_start [expr {$c + 1}]]) + 0.5}]
+        vwire m5 $xs $start $ytop_bus 1.6
+    }
+    via4 $xs $y2
+    via4 $xs $ytop_bus
 }
 
 # stack the compensation capacitors beside the array above the buses, top plate to the OTA output

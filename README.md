@@ -123,9 +123,10 @@ what it prints in doc/. `make layout` draws biquad 1 into build/layout. `make ca
 reruns the capacitor planner and rewrites the generated include cells/pbp_caps.spice.
 
 `make model` runs the real-number model in Verilator at tt, with its parameters from that corner's
-block simulations, and writes the frequency response of every code to build/model/response_code0.csv to response_code3.csv (code 0 also to build/model/response.csv). `make logic`
-runs the RTL bench of pbp_ctrl and its reset test, and `make flow` places and routes pbp_ctrl with
-the stock OpenROAD flow. `make datasheet` writes doc/datasheet.md and its curves from the records
+block simulations, and writes the frequency response of every code to build/model/response_code0.csv
+to response_code3.csv (code 0 also to build/model/response.csv). `make logic` runs the RTL bench
+of pbp_ctrl and its reset test, and `make flow` places and routes pbp_ctrl with the stock
+OpenROAD flow. `make datasheet` writes doc/datasheet.md and its curves from the records
 of the last `signoff run` of both configurations (build/signoff/potbandpass and
 build/signoff/biquad1).
 

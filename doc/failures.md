@@ -164,3 +164,23 @@ rather than the table cells, so every "THD" became the THD figure (-40.8 dB) and
 "$PDK_ROOT" became the power-down figure (1.69 nA). The text was repaired by hand. The README's
 figures are now typed into their table, and the datasheet, which is generated, takes its
 figures from the run's records by row name.
+
+## Bank plates coupled in the first drawing of the banks
+
+The first drawing of biquad 1 with its banks passed DRC, LVS and its code-0 row, but at codes 1 to
+3 the whole filter with the extracted biquad 1 read 0.45 to 0.76 dB below the model (tune bench,
+tt), while the schematic agreed within 0.03 dB. A bank's top plate sits on its summing node while
+the bank is engaged and on its OTA output while it is not, so any capacitance between a bank plate
+and another signal net becomes an integrating or coupling error at some code. The extraction held
+up to 60 fF between neighbouring bank columns and 39.5 fF from a bank of CA to a bank of CB, an
+unswitched path from OTA A's output into B's summing node at codes 1 and 2. The fix puts vss
+shields between every pair of summing or bank-plate tracks, trunks, buses and column straps
+(doc/layout.md), which brought every pair under 1.3 fF and the difference from the model to
+0.153 dB at worst. `scripts/bank_coupling.py` prints the coupling of every bank plate from an
+extracted netlist.
+
+## The first bank drawing put bank tracks beside the outputs
+
+Before that, the bank plate tracks ran beside va and out, which added about 30 fF to each bank and
+took biquad 1's code-0 gain error to -0.39 dB at tt and -0.47 dB at ff_hot, inside the 0.5 dB bar
+with almost no margin. The bank plate tracks were moved among the summing nets.

@@ -137,7 +137,7 @@ The code figures at tt follow. At ss_cold they are the same to the last digit, a
 
 The rejection barely moves between corners, because the capacitor ratios do not change with the MIM corner and 81 dB of OTA gain costs under 0.02 dB. The whole run of 15 took 6 minutes of CPU, most of it in the OTA's DC sweep.
 
-The comparisons below were printed by `signoff sim` of the tune and agreement benches at the corners named, with `--schematic` where the row says so. Elsewhere biquad 1 is extracted from a layout whose banks were not finished, so those rows must be run again on the finished layout.
+The comparisons below were printed by `signoff sim` of the tune and agreement benches at the corners named, with `--schematic` where the row says so. Elsewhere biquad 1 is extracted from its drawing. The agreement rows and the first three extracted tune rows come from a drawing in which the bank plates still coupled to the summing nodes and OTA outputs (doc/layout.md). The last rows come from the drawing with the shields between them.
 
 | Run | Transistors (dB) | Model (dB) | Difference (dB) |
 |---|---|---|---|
@@ -152,8 +152,17 @@ The comparisons below were printed by `signoff sim` of the tune and agreement be
 | tune, tt, code 1, extracted | -0.528 | -0.074 | 0.454 |
 | tune, tt, code 2, extracted | -0.800 | -0.041 | 0.759 |
 | tune, tt, code 3, extracted | -0.648 | +0.013 | 0.661 |
+| tune, tt, code 1, extracted, shielded | -0.161 | -0.074 | 0.087 |
+| tune, tt, code 2, extracted, shielded | -0.139 | -0.041 | 0.098 |
+| tune, tt, code 3, extracted, shielded | -0.111 | +0.013 | 0.124 |
+| tune, ss_cold, code 1, extracted, shielded | -0.044 | -0.074 | 0.030 |
+| tune, ss_cold, code 2, extracted, shielded | -0.003 | -0.041 | 0.038 |
+| tune, ss_cold, code 3, extracted, shielded | +0.083 | +0.013 | 0.070 |
+| tune, ff_hot, code 1, extracted, shielded | | | 0.105 |
+| tune, ff_hot, code 2, extracted, shielded | | | 0.119 |
+| tune, ff_hot, code 3, extracted, shielded | | | 0.153 |
 
-On the schematic the model follows the transistors within 0.03 dB at tt at every code, and the settling changes of the two sides agree within 0.002 dB, so both are judged on the same residual. At ss_cold the transistors read 0.23 dB above the model at code 3, which the model does not hold because it leaves out the OTA's settling within a phase. With the extracted biquad 1 the transistors lose 0.45 to 0.76 dB at codes 1 to 3 that the schematic does not, so the tune_agreement row fails there until the layout of the banks is finished. The tune and agreement benches were not run at ss_cold and ff_hot on the extracted layout.
+On the schematic the model follows the transistors within 0.03 dB at tt at every code, and the settling changes of the two sides agree within 0.002 dB, so both are judged on the same residual. At ss_cold the transistors read 0.23 dB above the model at code 3, which the model does not hold because it leaves out the OTA's settling within a phase. With the first drawing of the banks the transistors lost 0.45 to 0.76 dB at codes 1 to 3 that the schematic does not, through the coupling of the bank plates. With the shields the extracted biquad 1 still reads 0.06 to 0.09 dB below the schematic at tt, from wiring that no single pair of nets accounts for, and the largest difference from the model is 0.153 dB (ff_hot, code 3), against the 0.5 dB of the tune_agreement row. Only the difference was kept from the ff_hot runs. The agreement bench was not run again on the shielded drawing before the sign-off run.
 
 ## Planted fault
 

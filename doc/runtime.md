@@ -96,6 +96,28 @@ with the summed width and junction areas (55 instances in place of 130), keeping
 capacitance. It cut the CPU time by a quarter and moved the gain by 0.0001 dB. It was not adopted,
 because the sign-off run simulates Magic's own extraction and run X already meets the budget.
 
+## With the capacitor banks
+
+The banks add 14 transmission gates to the extracted biquad 1 and 12 to the schematic biquad 2,
+and the redrawn array of biquad 1 holds 905 unit capacitors (459 of them in use, the rest dummies)
+against 651 before. The whole filter then holds 253 MOS. The runs below take the deck that
+`signoff sim signoff/potbandpass.toml gain --corner tt --samples 0` wrote, with biquad 1 extracted
+from the drawing with its banks (before the shields between the bank plates), stretched to 10 ms
+and run with `/usr/bin/time -v ngspice -b run.sp` and the .spiceinit of that run.
+
+| Run | Settings, if not those above | Machine | Simulated | CPU (s) | Time points | Gain at 1.36 kHz (dB) |
+|---|---|---|---|---|---|---|
+| Z1 | none | one other ngspice job beside it, load average 2 | 10 ms | 301.4 | 80,959 | -0.0478 |
+| Z2 | none | one other job and a layout run beside it, load average 2 | 10 ms | 319.7 | 80,959 | -0.0478 |
+| Z3 | `.option bypass=1` | as Z1 | 10 ms | 296.2 | 80,942 | -0.0645 |
+
+The gain is the bench's sampled measure over the last two input periods before 10 ms. With the
+banks in, a 10 ms transient sits at the 300 s budget, about a fifth above run X, as the plan's
+estimate of 0.85 s per MOS predicted. Device bypass (run Z3) saved 2 % and moved the gain by
+0.017 dB, so it was dropped. On 1 ms of the same deck, leaving out the 444 dummy units of the array
+(both plates on vss) saved 6 % of the CPU time (35.7 s against 38.0 s), so a compacter array would
+also be a faster one.
+
 ## What was tried and dropped
 
 Shorter runs of 2 ms, each from the deck of the first event-driven run, compare the clock edges,
