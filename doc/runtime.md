@@ -110,10 +110,16 @@ and run with `/usr/bin/time -v ngspice -b run.sp` and the .spiceinit of that run
 | Z1 | none | one other ngspice job beside it, load average 2 | 10 ms | 301.4 | 80,959 | -0.0478 |
 | Z2 | none | one other job and a layout run beside it, load average 2 | 10 ms | 319.7 | 80,959 | -0.0478 |
 | Z3 | `.option bypass=1` | as Z1 | 10 ms | 296.2 | 80,942 | -0.0645 |
+| Z4 | none, on the drawing with the shields between the bank plates | no other job, load average 1.0 | 10 ms | 377.3 | 80,613 | -0.0462 |
 
 The gain is the bench's sampled measure over the last two input periods before 10 ms. With the
-banks in, a 10 ms transient sits at the 300 s budget, about a fifth above run X, as the plan's
-estimate of 0.85 s per MOS predicted. Device bypass (run Z3) saved 2 % and moved the gain by
+banks in, a 10 ms transient sits at or above the 300 s budget, about a fifth above run X, as the
+plan's estimate of 0.85 s per MOS predicted. Run Z4 took 377 s on an idle machine, but the machine
+itself was slow at the time: 1 ms of the deck of runs Z1 to Z3 took 39.5 s just after run Z4 and
+35.4 s a minute later, against 35.1 s when run Z1 was made, and 1 ms of the deck of run Z4 took
+34.4 s beside it. The shields add no element to the extracted netlist (703 capacitors against
+723) and leave the time points as they were, so they do not slow the transient. The budget is
+therefore not met with certainty, and the item stands in signoff/pending. Device bypass (run Z3) saved 2 % and moved the gain by
 0.017 dB, so it was dropped. On 1 ms of the same deck, leaving out the 444 dummy units of the array
 (both plates on vss) saved 6 % of the CPU time (35.7 s against 38.0 s), so a compacter array would
 also be a faster one.
