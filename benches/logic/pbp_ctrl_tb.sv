@@ -195,6 +195,14 @@ module pbp_ctrl_tb;
         checks++;
         if (!en) fail("clk_gated rose while en is low");
         if (pending_edges >= 0) pending_edges++;
+
+        // A change that the running filter ignores leaves rst low past the third edge.
+        if (pending_edges > 3 && !rst && int'(fsel) != bank_code()) begin
+            checks++;
+            fail($sformatf("rst still low %0d gated clk edges after fsel changed to %0d while running",
+                           pending_edges, fsel));
+            pending_edges = -1;
+        end
     end
     always @(posedge clk_en) if (armed) begin
         checks++;
@@ -215,7 +223,6 @@ module pbp_ctrl_tb;
     always @(posedge rst) if (armed && en) begin
         last_rst_rise = $realtime;
         restart = $realtime;
-        code_changes++;
         checks++;
         if (!(clk && $realtime == last_clk_rise)) fail("rst rose while en is high, away from a rising clk edge");
         checks++;
@@ -229,7 +236,10 @@ module pbp_ctrl_tb;
     end
 
     // Note a code change that the register has still to take
-    always @(fsel) if (armed && en && pending_edges < 0 && int'(fsel) != bank_code()) pending_edges = 0;
+    always @(fsel) if (armed && en && int'(fsel) != bank_code()) begin
+        code_changes++;
+        if (pending_edges < 0) pending_edges = 0;
+    end
     always @(negedge en) pending_edges = -1;
 
     // Check that the banks move only under reset or as en falls

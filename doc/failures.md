@@ -184,3 +184,13 @@ extracted netlist.
 Before that, the bank plate tracks ran beside va and out, which added about 30 fF to each bank and
 took biquad 1's code-0 gain error to -0.39 dB at tt and -0.47 dB at ff_hot, inside the 0.5 dB bar
 with almost no margin. The bank plate tracks were moved among the summing nets.
+
+## The planted code fault made the logic bench stop instead of fail
+
+In the first sign-off run with the code logic, the planted fault in which a code change while
+running never raises rst was not caught. The RTL bench counted a code change only when rst rose
+after it, so under the fault it counted none, and benches/logic.py stopped with an error on a bench
+that made no code change. signoff takes a crash as no catch. The bench now counts every change of
+fsel that the register has still to take as a code change, and fails each change after which rst
+is still low past the third gated clk edge. On a patched copy the bench then reports 25,859
+failures and exits normally, and the clean design reports none.

@@ -124,6 +124,16 @@ therefore not met with certainty, and the item stands in signoff/pending. Device
 (both plates on vss) saved 6 % of the CPU time (35.7 s against 38.0 s), so a compacter array would
 also be a faster one.
 
+### CI with the banks
+
+`.ci/run` on a clean clone of commit 503f966, with an empty HOME and no other simulation on the
+machine (8 cores), timed with `/usr/bin/time -v`, took 35.4 minutes of wall time and 12,465 s
+(208 minutes) of user and system CPU time. It ended in SIGNOFF FAIL for one planted fault, which
+the bench did not yet count as a failure (doc/failures.md), so the run was repeated on the
+corrected bench. The spec check of `signoff run signoff/potbandpass.toml` took 1499 s of wall
+time and the faults 289 s. On a machine with 2 cores the same work needs about 104 minutes, the
+CPU time divided by two, inside CI's 2 hours only if each job there runs no slower than here.
+
 ## What was tried and dropped
 
 Shorter runs of 2 ms, each from the deck of the first event-driven run, compare the clock edges,
