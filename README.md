@@ -56,10 +56,10 @@ wire loads.
 
 ## Results
 
-The figures below were printed by the sign-off run of `.ci/run` on a clean clone of commit 503f966
+The figures below were printed by the sign-off run of `.ci/run` on a clean clone of commit 0d7b0e3
 on 2026-12-24 (`signoff run signoff/potbandpass.toml`, SIGNOFF OPEN with only the known miss below
 open, and `signoff run signoff/biquad1.toml`, SIGNOFF PASS), and doc/datasheet.md is generated
-from its records. They are simulations in ngspice 45 of xschem leaf netlists with junction areas
+from its records. The run of commit 503f966 before it printed the same figures. They are simulations in ngspice 45 of xschem leaf netlists with junction areas
 and estimated wire loads, with biquad 1 extracted from its layout in every whole-filter bench
 (gain, THD, wake-up, supply, power-down, agreement, tune, retune) and in the stability bench. The
 noise bench uses the schematic of both biquads. The rejection and centre rows come from the

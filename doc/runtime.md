@@ -134,6 +134,11 @@ corrected bench. The spec check of `signoff run signoff/potbandpass.toml` took 1
 time and the faults 289 s. On a machine with 2 cores the same work needs about 104 minutes, the
 CPU time divided by two, inside CI's 2 hours only if each job there runs no slower than here.
 
+The repeated run, on a clean clone of commit 0d7b0e3 in the same way, exited 0 with SIGNOFF PASS
+for biquad 1 and SIGNOFF OPEN for the whole filter (the known miss logic_en_high open, every
+planted fault caught). It took 33.5 minutes of wall time and 11,747 s (196 minutes) of CPU time,
+so about 98 minutes on 2 cores. The spec check took 1417 s and the faults 290 s.
+
 ## What was tried and dropped
 
 Shorter runs of 2 ms, each from the deck of the first event-driven run, compare the clock edges,
