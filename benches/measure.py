@@ -221,17 +221,24 @@ def out_settle_ms(t, en, clk, vout, vdd, band=0.010, guard=0.2e-6, tail=1e-3, ma
     """Time after en rises from which every valid sample stays within band of the mean of the last ms."""
     t_en = first_crossing(t, en, vdd / 2, True, "en")
     times, samples = valid_samples(t, clk, vout, vdd, guard)
+    settle, quiescent = samples_settle(times, samples, t_en, band, tail, margin, "lengthen the run")
+    return settle * 1e3, quiescent
+
+
+def samples_settle(times, samples, start, band, tail, margin, advice):
+    """Time after start from which every sample stays within band of the mean of the last tail,
+    and that mean. It fails unless margin of run follows the settling time."""
     last = times > times[-1] - tail
     if np.count_nonzero(last) < 10:
         raise MeasureError("fewer than ten valid samples in the last millisecond")
-    quiescent = samples[last].mean()
-    after = times > t_en
-    outside = np.nonzero(after & (np.abs(samples - quiescent) > band))[0]
-    settle = times[outside[-1] + 1] - t_en if len(outside) else times[after][0] - t_en
-    if times[-1] - (t_en + settle) < margin:
-        raise MeasureError(f"settling at {settle * 1e3:.3f} ms leaves less than {margin * 1e3:g} ms "
-                           f"of run after it; lengthen the run")
-    return settle * 1e3, quiescent
+    final = samples[last].mean()
+    after = times > start
+    outside = np.nonzero(after & (np.abs(samples - final) > band))[0]
+    settle = times[outside[-1] + 1] - start if len(outside) else times[after][0] - start
+    if times[-1] - (start + settle) < margin:
+        raise MeasureError(f"settling at {settle * 1e3:.3f} ms after the start leaves less than "
+                           f"{margin * 1e3:g} ms of run after it; {advice}")
+    return settle, final
 
 
 def retune_settle_ms(t, fsel, clk, rst, vout, vdd, band=0.010, guard=0.2e-6, tail=1e-3, margin=1e-3):
@@ -257,16 +264,7 @@ def retune_settle_ms(t, fsel, clk, rst, vout, vdd, band=0.010, guard=0.2e-6, tai
         raise MeasureError(f"rst must rise once after the code changes and fall once, found "
                            f"{len(rises)} rises and {len(again)} falls")
     times, samples = valid_samples(t, clk, vout, vdd, guard)
-    last = times > times[-1] - tail
-    if np.count_nonzero(last) < 10:
-        raise MeasureError("fewer than ten valid samples in the last millisecond")
-    final = samples[last].mean()
-    after = times > change
-    outside = np.nonzero(after & (np.abs(samples - final) > band))[0]
-    settle = times[outside[-1] + 1] - change if len(outside) else times[after][0] - change
-    if times[-1] - (change + settle) < margin:
-        raise MeasureError(f"settling at {settle * 1e3:.3f} ms after the change leaves less than "
-                           f"{margin * 1e3:g} ms of run after it; the output has not settled")
+    settle, final = samples_settle(times, samples, change, band, tail, margin, "the output has not settled")
     return settle * 1e3, change, again[0], final
 
 
