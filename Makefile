@@ -49,18 +49,12 @@ cosim: $(COSIM)
 $(COSIM): $(CTRL) scripts/ctrl_cosim.py scripts/liberty.py
 	$(PYTHON) scripts/ctrl_cosim.py
 
-# biquad 1 drawn in Magic, into build/layout, with its centroids and Magic's antenna check
-# The sign-off runs no antenna rules, so the GDS is removed unless Magic's check finds nothing.
-layout: build/layout/pbp_biquad1.gds
+# drawn cells in Magic, into build/layout, each with Magic's antenna check
+DRAWN := pbp_biquad1
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl layout/antenna.tcl
-	rm -rf build/layout && mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || true
-	@grep -q "^pbp_biquad1 written" build/layout.log && test -s $@ || { tail -20 build/layout.log; echo "Magic did not finish the layout (build/layout.log)"; exit 1; }
-	@grep "^centroid" build/layout.log || { rm -f $@; echo "the layout printed no centroids (build/layout.log)"; exit 1; }
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl < /dev/null > build/antenna.log 2>&1 || true
-	@grep "^antenna error" build/antenna.log | head -20; grep "antenna errors:" build/antenna.log || true
-	@grep -q "^pbp_biquad1 antenna errors: 0$$" build/antenna.log || { rm -f $@; echo "Magic's antenna check failed (build/antenna.log)"; exit 1; }
+build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh
+	sh scripts/draw_layout.sh pbp_biquad1 $<
 
 # picture of biquad 1 for the documents, drawn by KLayout
 .PHONY: layout-png

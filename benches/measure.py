@@ -268,6 +268,41 @@ def retune_settle_ms(t, fsel, clk, rst, vout, vdd, band=0.010, guard=0.2e-6, tai
     return settle * 1e3, change, again[0], final
 
 
+# Code 3 passes its own centre tone, and code 0 rejects it by 39.7 dB in the plan (code 1 by
+# 31.1 dB, code 2 by 18.0 dB), so a window of 3 dB tells a dead or stuck filter from a retuned one.
+RETUNE_TONE_MIN = 0.090
+RETUNE_REJECTION_DB = 39.7
+RETUNE_REJECTION_WINDOW_DB = 3.0
+
+
+def retune_tones(times, samples, vin_samples, change, freq, tail=1e-3, before=0.5e-3):
+    """Output tone over the whole input periods before the change, and the rejection of the
+    input tone in the last tail of the run, both from the valid samples.
+
+    It fails unless the tone before the change reaches RETUNE_TONE_MIN and the rejection lies
+    within RETUNE_REJECTION_WINDOW_DB of code 0's planned rejection. Returns (tone_v, rejection_db).
+    """
+    period = 1.0 / freq
+    cycles = max(1, int(round(before / period)))
+    held = (times > change - cycles * period) & (times <= change)
+    last = times > times[-1] - tail
+    if np.count_nonzero(held) < 10 or np.count_nonzero(last) < 10:
+        raise MeasureError("fewer than ten valid samples before the change or in the last millisecond")
+    tone = tone_fit(times[held], samples[held], freq)[0]
+    if tone < RETUNE_TONE_MIN:
+        raise MeasureError(f"the output carries {tone * 1e3:.2f} mV of the tone before the change, "
+                           f"at least {RETUNE_TONE_MIN * 1e3:g} mV needed: code 3 did not pass it")
+    tone_in = tone_fit(times[last], vin_samples[last], freq)[0]
+    tone_out = tone_fit(times[last], samples[last], freq)[0]
+    if tone_in <= 0:
+        raise MeasureError("no input tone in the last millisecond")
+    rejection = 20 * math.log10(tone_in / tone_out) if tone_out > 0 else math.inf
+    if abs(rejection - RETUNE_REJECTION_DB) > RETUNE_REJECTION_WINDOW_DB:
+        raise MeasureError(f"the tone is rejected by {rejection:.2f} dB after the change, against "
+                           f"{RETUNE_REJECTION_DB:g} +- {RETUNE_REJECTION_WINDOW_DB:g} dB at code 0")
+    return tone, rejection
+
+
 def supply_average(t, clk, current, vdd, periods, start):
     """Mean of current over whole clock periods from the first rising clk edge after start."""
     edges = crossings(t, clk, vdd / 2, True)
@@ -339,18 +374,17 @@ def main(argv=None):
             print(f"out_quiescent_v = {quiescent:.5f}")
             print(f"out_settle_ms = {settle:.4f}")
         elif args.figure == "retune":
-            data = load(path, ["v(fsel1)", "v(fsel0)", "v(clk)", "v(out)", "v(xdut.rst)"])
+            data = load(path, ["v(in)", "v(fsel1)", "v(fsel0)", "v(clk)", "v(out)", "v(xdut.rst)"])
             t, clk, vout = data["time"], data["v(clk)"], data["v(out)"]
             settle, change, rerelease, final = retune_settle_ms(
                 t, [data["v(fsel1)"], data["v(fsel0)"]], clk, data["v(xdut.rst)"], vout, vdd)
             times, samples = valid_samples(t, clk, vout, vdd, 0.2e-6)
-            period = 1.0 / args.freq
-            cycles = max(1, int(round(0.5e-3 / period)))
-            held = (times > change - cycles * period) & (times <= change)
-            passed = np.ptp(samples[held]) / 2 if np.count_nonzero(held) > 4 else float("nan")
+            tone, rejection = retune_tones(times, samples, np.interp(times, t, data["v(in)"]), change,
+                                           args.freq)
             print(f"change_ms = {change * 1e3:.4f}")
             print(f"rerelease_ms = {rerelease * 1e3:.4f}")
-            print(f"tone_before_change_mv = {passed * 1e3:.2f}")
+            print(f"tone_before_change_mv = {tone * 1e3:.2f}")
+            print(f"rejection_after_change_db = {rejection:.2f}")
             print(f"out_final_v = {final:.5f}")
             print(f"settle_ms = {settle:.4f}")
         elif args.figure in ("supply", "powerdown"):

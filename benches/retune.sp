@@ -31,12 +31,12 @@ rfsel0 fsel0_src fsel0 1k
 xdut vdd 0 en fsel1 fsel0 clk iref vcm in out pbp_filter
 cload out 0 1p
 
-.save v(fsel1) v(fsel0) v(clk) v(out) v(xdut.rst)
+.save v(in) v(fsel1) v(fsel0) v(clk) v(out) v(xdut.rst)
 .control
 set wr_singlescale
 set wr_vecnames
 * record the code, the valid samples and the reset for measure.py retune
 tran 1u 7.5m
-wrdata retune.txt v(fsel1) v(fsel0) v(clk) v(out) v(xdut.rst)
+wrdata retune.txt v(in) v(fsel1) v(fsel0) v(clk) v(out) v(xdut.rst)
 .endc
 .end

@@ -1,12 +1,13 @@
-# pbp_biquad1 antenna check
+# antenna check of one drawn cell
 
 # extract the written GDS in a folder of its own
-set folder build/layout/antenna
+set cell $env(CELL)
+set folder build/layout/$cell.antenna
 file delete -force $folder
 file mkdir $folder
 cd $folder
-gds read ../pbp_biquad1.gds
-load pbp_biquad1
+gds read ../$cell.gds
+load $cell
 select top cell
 extract do local
 extract no all
@@ -20,5 +21,5 @@ for {set i 1} {$i <= $count} {incr i} {
     set where [lmap v [box values] { format %.2f [expr {$v / 200.0}] }]
     puts "antenna error at $where um"
 }
-puts "pbp_biquad1 antenna errors: $count"
+puts "$cell antenna errors: $count"
 quit -noprompt

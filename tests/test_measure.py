@@ -369,16 +369,69 @@ def test_retune_fsel_that_never_falls_fails():
         measure.retune_settle_ms(t, [fsel[0], np.full_like(t, VDD)], clk, rst, vout, VDD)
 
 
+def retune_input(t):
+    return 0.9 + 0.1 * np.sin(2 * math.pi * 3846.7 * t)
+
+
+def write_retune(path, t, fsel, clk, rst, vout):
+    write_wave(path, {"time": t, "v(in)": retune_input(t), "v(fsel1)": fsel[0], "v(fsel0)": fsel[1],
+                      "v(clk)": clk, "v(out)": vout, "v(xdut.rst)": rst})
+
+
 def test_retune_command_line(tmp_path, monkeypatch, capsys):
-    t, fsel, clk, rst, vout = retune_case()
-    write_wave(tmp_path / "retune.txt", {"time": t, "v(fsel1)": fsel[0], "v(fsel0)": fsel[1],
-                                         "v(clk)": clk, "v(out)": vout, "v(xdut.rst)": rst})
+    # a fast ring, so that only the residual tone is left in the last millisecond
+    t, fsel, clk, rst, vout = retune_case(tau=0.3e-3)
+    write_retune(tmp_path / "retune.txt", t, fsel, clk, rst, vout)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["retune", "retune.txt", "--freq", "3846.7"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["tone_before_change_mv"]) == pytest.approx(100, rel=0.05)
+    assert float(lines["tone_before_change_mv"]) == pytest.approx(100, rel=0.02)
+    assert float(lines["rejection_after_change_db"]) == pytest.approx(40.0, abs=0.1)
     assert float(lines["change_ms"]) == pytest.approx(2.003, abs=0.001)
     assert 0.5 < float(lines["settle_ms"]) < 2.0
-    write_wave(tmp_path / "retune.txt", {"time": t, "v(fsel1)": fsel[0], "v(clk)": clk,
-                                         "v(out)": vout, "v(xdut.rst)": rst})
+    write_wave(tmp_path / "retune.txt", {"time": t, "v(in)": retune_input(t), "v(fsel1)": fsel[0],
+                                         "v(clk)": clk, "v(out)": vout, "v(xdut.rst)": rst})
     assert measure.main(["retune", "retune.txt"]) == 1
+
+
+def test_retune_tones_read_the_tone_and_the_rejection():
+    t, fsel, clk, rst, vout = retune_case(tau=0.3e-3, residual=0.0011)
+    times, samples = measure.valid_samples(t, clk, vout, VDD, 0.2e-6)
+    tone, rejection = measure.retune_tones(times, samples, np.interp(times, t, retune_input(t)), 2.003e-3,
+                                           3846.7)
+    assert tone == pytest.approx(0.1, rel=0.02)
+    assert rejection == pytest.approx(-20 * math.log10(0.011), abs=0.1)
+
+
+# The five records of a dead or stuck filter, each of which must fail the retune bench
+def dead_after_change():
+    t, fsel, clk, rst, vout = retune_case()
+    return t, fsel, clk, rst, np.where(t < 2.003e-3, vout, 0.9)
+
+
+def never_engaged():
+    t, fsel, clk, rst, vout = retune_case()
+    return t, fsel, clk, rst, np.full_like(t, 0.9)
+
+
+def lands_on_code_1():
+    # code 1 rejects the tone by 31.1 dB, which leaves 2.8 mV inside the 10 mV band
+    return retune_case(residual=0.1 * 10 ** (-31.1 / 20))
+
+
+def rst_never_rises():
+    return retune_case(rst_again=False)
+
+
+def rst_rises_twice():
+    t, fsel, clk, rst, vout = retune_case()
+    rst = np.where((t > 3.0e-3) & (t < 3.2e-3), VDD, rst)
+    return t, fsel, clk, rst, vout
+
+
+@pytest.mark.parametrize("record", [dead_after_change, never_engaged, lands_on_code_1, rst_never_rises,
+                                    rst_rises_twice])
+def test_retune_of_a_dead_or_stuck_filter_fails(record, tmp_path, monkeypatch):
+    write_retune(tmp_path / "retune.txt", *record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["retune", "retune.txt", "--freq", "3846.7"]) == 1

@@ -146,7 +146,7 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 
 `make corners` and `make mismatch` repeat the benches at every corner and over eight fixed-seed
 mismatch samples, and `make crossings` runs the block benches at the cross corners. Each records
-what it prints in doc/. `make layout` draws biquad 1 into build/layout. `make capplan TOTAL=40p`
+what it prints in doc/. `make layout` draws every drawn cell into build/layout and runs Magic's antenna check on it. `make capplan TOTAL=40p`
 reruns the capacitor planner and rewrites the generated include cells/pbp_caps.spice.
 
 `make model` runs the real-number model in Verilator at tt, with its parameters from that corner's

@@ -95,8 +95,8 @@ each rising clk edge, over whole input periods.
   read -15.8 dB instead of +6.95 dB. LVS compares only the total width, so it matched. Every
   finger now equals the schematic's W/nf.
 - Magic's `load` reopened the cell of an earlier run from the output folder and painted over
-  it, which showed as metal 1 spacing errors that the script did not draw. The script now
-  empties build/layout first.
+  it, which showed as metal 1 spacing errors that the script did not draw. Each script now
+  draws in its own work folder, build/layout/CELL, which it empties first.
 - Neighbouring array columns coupled each summing node to the other integrator's output (a_vg
   to out 36 fF, b_vg to va 54 fF). Every other column is now mirrored and the summing nets take
   the top channel tracks above vss, which brings both under 3 fF. The mirrored metal 5 risers

@@ -12,7 +12,7 @@ You rebuild the layout with
 make layout
 ```
 
-which runs `magic -dnull -noconsole` with the kit's `sky130A.magicrc` and fails unless the script reaches its end. The script prints the centroid of every capacitor part as it places the array. `make layout` then runs Magic's antenna check (`layout/antenna.tcl`) on the written GDS with the kit's rules, lists every error, and removes the GDS and fails unless there are none. The sign-off runs no antenna rules, so this is the only antenna check.
+which runs `scripts/draw_layout.sh` for every drawn cell. That runs `magic -dnull -noconsole` with the kit's `sky130A.magicrc` on the cell's script, which draws in its own work folder (build/layout/CELL, emptied first) with the paint helpers of `layout/paint.tcl`, and fails unless the script reaches its end and writes the GDS. The script prints the centroid of every capacitor part as it places the array. `make layout` then runs Magic's antenna check (`layout/antenna.tcl`) on the written GDS with the kit's rules, lists every error, and removes the GDS and fails unless there are none. The sign-off runs no antenna rules, so this is the only antenna check.
 
 `signoff extract signoff/biquad1.toml pbp_biquad1` matches the layout against the schematic in seconds and writes the extracted netlist to `build/extracted/pbp_biquad1.spice`. `signoff run signoff/biquad1.toml` runs the whole check: Magic DRC with the full rules, the kit's KLayout deck, LVS, capacitance extraction, the biquad 1 bench at three corners and the planted layout fault. `make layout-png` redraws the picture above from the GDS.
 
