@@ -50,11 +50,14 @@ $(COSIM): $(CTRL) scripts/ctrl_cosim.py scripts/liberty.py
 	$(PYTHON) scripts/ctrl_cosim.py
 
 # drawn cells in Magic, into build/layout, each with Magic's antenna check
-DRAWN := pbp_biquad1
+DRAWN := pbp_biquad1 pbp_biquad2
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh
+build/layout/pbp_biquad1.gds: layout/pbp_biquad.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh cells/pbp_caps.spice
 	sh scripts/draw_layout.sh pbp_biquad1 $<
+
+build/layout/pbp_biquad2.gds: layout/pbp_biquad.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh cells/pbp_caps.spice
+	sh scripts/draw_layout.sh pbp_biquad2 $<
 
 # picture of biquad 1 for the documents, drawn by KLayout
 .PHONY: layout-png

@@ -1,8 +1,10 @@
-# pbp_biquad1 layout
+# pbp_biquad1 and pbp_biquad2 layout
 
 # start from an empty work folder, because load would reopen an old cell and paint over it
 set root [pwd]
-set outdir build/layout/pbp_biquad1
+set cell $env(CELL)
+if {![regexp {^pbp_biquad([12])$} $cell -> biquad]} { error "no biquad named $cell" }
+set outdir build/layout/$cell
 file delete -force $outdir
 file mkdir $outdir
 cd $outdir
@@ -11,6 +13,36 @@ drc off
 
 # paint helpers
 source [file join $root layout paint.tcl]
+
+# read the parts of this biquad's array from the planner's netlist
+# Each part (a fixed part or a bank) is named by its instances, XCA_B1_001 being a unit of CA_B1,
+# and its plates are the first two nodes, top plate first. The array's ports are renamed to the
+# biquad's nets as its schematic joins them.
+proc read_parts {path subckt} {
+    set rename {a_out va b_out out}
+    set chan [open $path r]
+    set lines [split [read $chan] "\n"]
+    close $chan
+    set parts [dict create]
+    set counts [dict create]
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} { set inside [expr {[lindex $words 1] eq $subckt}]; continue }
+        if {[lindex $words 0] eq ".ends"} { set inside 0; continue }
+        if {!$inside || ![regexp {^X(.+)_\d+$} [lindex $words 0] -> part]} { continue }
+        set plates [lmap net [lrange $words 1 2] { expr {[dict exists $rename $net] ? [dict get $rename $net] : $net} }]
+        if {[dict exists $parts $part] && [dict get $parts $part] ne $plates} {
+            error "$subckt: units of $part on different plates"
+        }
+        dict set parts $part $plates
+        dict incr counts $part
+    }
+    if {![dict size $parts]} { error "$subckt not found in $path" }
+    return [list $parts $counts]
+}
+lassign [read_parts [file join $root cells pbp_caps.spice] pbp_caps$biquad] parts counts
+set has_ci_bank [dict exists $parts CI_B2]
 
 # draw a row of fingers and its channel
 # Every net of the row has one m3 track in the channel above it, and each pin a straight m2 stub up to its track.
@@ -332,21 +364,28 @@ set switch_row [gate_row $switches]
 # meet only its own bank plate or itself, never the output beside it.
 set banks {
     {ca_b1 va bank1_b bank1} {a_vg ca_b1 bank1 bank1_b} {ca_b2 va bank2_b bank2} {a_vg ca_b2 bank2 bank2_b}
-    {ca_b3 va bank3_b bank3} {a_vg ca_b3 bank3 bank3_b} {ci_b2 vcm bank2_b bank2} {ci_b2 ci_l bank2 bank2_b}
+    {ca_b3 va bank3_b bank3} {a_vg ca_b3 bank3 bank3_b}
     {cb_b1 out bank1_b bank1} {b_vg cb_b1 bank1 bank1_b} {cb_b2 out bank2_b bank2} {b_vg cb_b2 bank2 bank2_b}
     {cb_b3 out bank3_b bank3} {b_vg cb_b3 bank3 bank3_b}
 }
+# A disengaged unit of the CI bank is shorted to b_r, so that it holds no charge. Its gates end
+# the row, where b_r meets only the unit's own plate.
+if {$has_ci_bank} { lappend banks {ci_b2 ci_l bank2 bank2_b} {ci_b2 b_r bank2_b bank2} }
 set bank_row [gate_row $banks]
 
 # draw the transistor rows
 # The rows sit between the bottom and the top buses of the array, so that no track meets a bus.
 set bus_pitch 1.8
 set top_pitch 2.4
-set top_buses $summing
-set bottom_buses {vss va out cf_l cc_l ci_l cq_l ci_b2}
+set bottom_buses {vss}
+dict for {part plates} $parts {
+    set bottom [lindex $plates 1]
+    if {$bottom ni $bottom_buses} { lappend bottom_buses $bottom }
+}
+set top_buses [lmap net $summing { expr {$net in [lmap p [dict values $parts] { lindex $p 0 }] ? $net : [continue]} }]
 set ay0 [expr {[llength $bottom_buses] * $bus_pitch + 7.0}]
 
-load pbp_biquad1 -silent
+load $cell -silent
 set y [expr {$ay0 + 1.0}]
 set xmax 0.0
 foreach row [concat [list $switch_row] [ota_rows ota_a a_vg va] [ota_rows ota_b b_vg out] [list $bank_row]] {
@@ -360,27 +399,58 @@ set xtrunk_end [expr {$xtrunk0 + 0.9 * ([dict size $trunk_x] + [llength $shield_
 
 # plan the capacitor array
 # Every part of a capacitor (a fixed part or a bank) has its own columns, placed in pairs
-# about the centre column, so that each part keeps its own centroid at the centre. CB and CA
-# alternate outwards. A part of an odd count has one pair whose columns differ by a unit,
-# placed near the centre, and a second pair, so that its rows can balance.
+# about the centre column, so that each part keeps its own centroid at the centre. The
+# smallest part that fits one column, an odd one if there is, fills the centre column. A part
+# of an odd count has one pair whose columns differ by a unit, placed nearest the centre, and
+# the other pairs go outwards round by round from the smallest part to the largest.
 set pitch_x 7.9
 set pitch_y 5.8
 set rows 19
-# part, top plate, bottom plate
-set parts {
-    CI {b_r ci_l}  CI_B2 {b_r ci_b2}  CQ {b_r cq_l}  CF {cf_r cf_l}  CC {b_r cc_l}
-    CA {a_vg va}  CA_B1 {ca_b1 va}  CA_B2 {ca_b2 va}  CA_B3 {ca_b3 va}
-    CB {b_vg out}  CB_B1 {cb_b1 out}  CB_B2 {cb_b2 out}  CB_B3 {cb_b3 out}
+foreach plates [dict values $parts] {
+    if {[lindex $plates 0] ni $summing} { error "top plate [lindex $plates 0] has no bus" }
 }
-# part and its units on the left and on the right, pair by pair outwards
-set side {
-    {CF 7 6} {CA_B2 8 7} {CB 13 12} {CA 9 8} {CI 9 9} {CQ 3 3} {CF 6 6} {CC 17 17}
-    {CB 12 12} {CA 19 19} {CB 14 14} {CA_B2 7 7} {CB_B1 13 13} {CA_B1 14 14}
-    {CB_B2 19 19} {CA_B3 19 19} {CB_B2 6 6} {CA_B3 5 5} {CB_B3 19 19} {CB_B3 12 12}
+
+# choose the centre part
+set by_size [lsort -command {apply {{a b} {
+    global counts
+    expr {[dict get $counts $a] - [dict get $counts $b]}
+}}} [dict keys $counts]]
+set middle ""
+foreach odd {1 0} {
+    foreach part $by_size {
+        set n [dict get $counts $part]
+        if {$middle eq "" && $n <= $rows && $n % 2 == $odd} { set middle $part }
+    }
+}
+if {$middle eq ""} { error "no part fits the centre column" }
+
+# split every other part into column pairs of at most a column each
+set uneven [list]
+set even [dict create]
+foreach part $by_size {
+    if {$part eq $middle} { continue }
+    set n [dict get $counts $part]
+    set pairs [expr {($n + 2 * $rows - 1) / (2 * $rows)}]
+    set left [expr {($n + 1) / 2}]
+    set right [expr {$n / 2}]
+    for {set k 0} {$k < $pairs} {incr k} {
+        set l [expr {($left + $k) / $pairs}]
+        set r [expr {($right + $k) / $pairs}]
+        if {$l != $r} { lappend uneven [list $part $l $r] } else { dict lappend even $part [list $part $l $r] }
+    }
+}
+set side $uneven
+while {[dict size $even]} {
+    foreach part $by_size {
+        if {![dict exists $even $part]} { continue }
+        set list [dict get $even $part]
+        lappend side [lindex $list 0]
+        if {[llength $list] > 1} { dict set even $part [lrange $list 1 end] } else { dict unset even $part }
+    }
 }
 set ncol [expr {2 * [llength $side] + 1}]
 set center [llength $side]
-set columns [dict create $center [list CI_B2 1]]
+set columns [dict create $center [list $middle [dict get $counts $middle]]]
 set k 1
 foreach s $side {
     lassign $s part left right
@@ -680,7 +750,7 @@ foreach net $ports {
     incr k
 }
 
-save pbp_biquad1
-gds write ../pbp_biquad1.gds
-puts "pbp_biquad1 written: [llength [dict keys $tracks]] nets routed, $ncol capacitor columns"
+save $cell
+gds write ../$cell.gds
+puts "$cell written: [llength [dict keys $tracks]] nets routed, $ncol capacitor columns"
 quit -noprompt
