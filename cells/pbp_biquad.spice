@@ -70,24 +70,24 @@ xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b
 + pbp_caps1
 
 * bank of CI1, engaged at codes 0 and 1
-* Its bottom plate follows ci_l through a static gate and is parked at vcm while disengaged,
-* so it samples nothing. Both are pbp_tgate, whose resistance adds to the input switch's.
+* Its bottom plate follows ci_l through a static gate. While disengaged it is shorted to its
+* top plate b_r, not parked at vcm, because a unit held on one plate still samples kT/C onto b_r
+* every period. Both are pbp_tgate, whose resistance adds to the input switch's.
 xs_ci_b2 ci_b2 ci_l bank2 bank2_b vdd vss pbp_tgate
-xs_ci_p2 ci_b2 vcm bank2_b bank2 vdd vss pbp_tgate
+xs_ci_p2 ci_b2 b_r bank2_b bank2 vdd vss pbp_tgate
 .ends pbp_biquad1
 
 * second biquad, high pole
+* Like biquad 1, it is the schematic of its layout and holds no wire load.
 .subckt pbp_biquad2 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
 + vbn vbcn vbp vbcp bank1 bank1_b bank2 bank2_b bank3 bank3_b
 xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
 + a_vg a_vg va cf_r cf_l b_vg b_vg b_r cc_l ci_l cq_l
 + bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_core
 xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_caps2
-xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
-+ pbp_biquad_wires
 .ends pbp_biquad2
 
-* estimated wire loads of a biquad drawn as schematic
+* estimated wire loads of a biquad simulated as schematic, for the stability bench
 * Summing nodes are kept short beside their OTA, so 10 fF. OTA outputs run to the array and
 * the next stage, so 40 fF. Switch-to-plate nets, bank plates included, are 15 fF.
 .subckt pbp_biquad_wires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l
