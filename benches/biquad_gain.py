@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain error of biquad 1 alone against its capacitor plan."""
+"""Gain error of one biquad alone against its capacitor plan."""
 
 import argparse
 import math
@@ -14,17 +14,23 @@ from capplan.capfile import CapacitorFileError, read_capacitors  # noqa: E402
 from capplan.design import transfers  # noqa: E402
 
 SETTLE_DB = 0.05
+CELLS = ("pbp_biquad1", "pbp_biquad2")
 
 
-def planned_gain_db(caps_path, freq):
-    """Gain of biquad 1 from in to its output at freq, from the committed unit counts."""
-    counts = read_capacitors(caps_path).counts
-    return 20 * math.log10(abs(transfers(counts, freq)["B1"]))
+def planned_gain_db(caps_path, freq, cell="pbp_biquad1"):
+    """Gain of one biquad from its input to its output at freq, from the committed unit counts."""
+    if cell not in CELLS:
+        raise ValueError(f"no biquad named {cell}")
+    cascade = transfers(read_capacitors(caps_path).counts, freq)
+    # Biquad 2 is fed by biquad 1's output B1, so its own gain is the cascade's over B1's.
+    gain = cascade["B1"] if cell == "pbp_biquad1" else cascade["out"] / cascade["B1"]
+    return 20 * math.log10(abs(gain))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file")
+    parser.add_argument("--cell", required=True, choices=CELLS)
     parser.add_argument("--caps", default="cells/pbp_caps.spice")
     parser.add_argument("--freq", type=float, default=1360.0)
     parser.add_argument("--periods", type=int, default=2)
@@ -37,7 +43,7 @@ def main(argv=None):
 
     try:
         # read the plan first, so that a broken capacitor file fails before any waveform is read
-        planned = planned_gain_db(args.caps, args.freq)
+        planned = planned_gain_db(args.caps, args.freq, args.cell)
         print(f"reading {path}", file=sys.stderr)
         data = measure.load(path, ["v(in)", "v(out)", "v(rst)", "v(clk_gated)"])
         t, clk = data["time"], data["v(clk_gated)"]
@@ -46,7 +52,7 @@ def main(argv=None):
         gain, a_in, a_out = measure.gain_db(t, clk, data["v(in)"], data["v(out)"], vdd,
                                             args.freq, args.periods)
     except (measure.MeasureError, CapacitorFileError) as error:
-        print(f"biquad1_gain: {error}", file=sys.stderr)
+        print(f"biquad_gain: {error}", file=sys.stderr)
         return 1
 
     print(f"release_ms = {release * 1e3:.4f}")

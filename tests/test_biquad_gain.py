@@ -1,4 +1,4 @@
-"""Gain error of biquad 1 against signals with known answers."""
+"""Gain error of each biquad against signals with known answers."""
 
 import math
 import os
@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-import biquad1_gain  # noqa: E402
+import biquad_gain  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 CAPS = os.path.join(ROOT, "cells", "pbp_caps.spice")
@@ -46,8 +46,8 @@ def write_columns(path, t, vin, vout, rst):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run(capsys, path, *extra):
-    code = biquad1_gain.main([str(path), "--caps", CAPS, *extra])
+def run(capsys, path, *extra, cell="pbp_biquad1"):
+    code = biquad_gain.main([str(path), "--cell", cell, "--caps", CAPS, *extra])
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
@@ -58,31 +58,60 @@ def run(capsys, path, *extra):
 
 
 def test_plan_of_the_committed_counts():
-    # The plan gives biquad 1 about +6.95 dB at the centre; a wrong transfer or a unit ratio
-    # off by two moves it by decibels.
-    assert biquad1_gain.planned_gain_db(CAPS, FREQ) == pytest.approx(6.953, abs=0.005)
+    # The plan gives biquad 1 about +6.95 dB and biquad 2 about -6.91 dB at the centre, so the
+    # cascade is near 0 dB; a wrong transfer or a unit ratio off by two moves either by decibels.
+    assert biquad_gain.planned_gain_db(CAPS, FREQ, "pbp_biquad1") == pytest.approx(6.953, abs=0.005)
+    assert biquad_gain.planned_gain_db(CAPS, FREQ, "pbp_biquad2") == pytest.approx(-6.909, abs=0.005)
 
 
-def test_plan_of_a_small_case_differs():
+def test_plans_of_a_small_case():
+    # CA 4, CB 3, CF 2, CC 1, CI 1, CQ 2 in biquad 2 of the small case, worked by hand
     small = os.path.join(CASES, "caps_small.spice")
-    assert abs(biquad1_gain.planned_gain_db(small, FREQ) - biquad1_gain.planned_gain_db(CAPS, FREQ)) > 0.01
+    assert biquad_gain.planned_gain_db(small, FREQ, "pbp_biquad2") == pytest.approx(-9.551, abs=0.005)
+    assert abs(biquad_gain.planned_gain_db(small, FREQ, "pbp_biquad1")
+               - biquad_gain.planned_gain_db(CAPS, FREQ, "pbp_biquad1")) > 0.01
 
 
+def test_unknown_cell_fails(tmp_path, capsys):
+    path = tmp_path / "biquad2.txt"
+    write_record(path, 0.0)
+    with pytest.raises(ValueError):
+        biquad_gain.planned_gain_db(CAPS, FREQ, "pbp_biquad3")
+    with pytest.raises(SystemExit):
+        biquad_gain.main([str(path), "--caps", CAPS])
+    with pytest.raises(SystemExit):
+        biquad_gain.main([str(path), "--cell", "pbp_biquad3", "--caps", CAPS])
+    assert "gain_error_db" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cell", ["pbp_biquad1", "pbp_biquad2"])
 @pytest.mark.parametrize("offset", [0.3, -0.3, 6.0206])
-def test_error_is_gain_less_plan(tmp_path, capsys, offset):
-    planned = biquad1_gain.planned_gain_db(CAPS, FREQ)
-    path = tmp_path / "biquad1.txt"
+def test_error_is_gain_less_plan(tmp_path, capsys, offset, cell):
+    planned = biquad_gain.planned_gain_db(CAPS, FREQ, cell)
+    path = tmp_path / "biquad.txt"
     write_record(path, planned + offset)
-    code, figures = run(capsys, path)
+    code, figures = run(capsys, path, cell=cell)
     assert code == 0
     assert figures["gain_db"] == pytest.approx(planned + offset, abs=0.01)
     assert figures["gain_error_db"] == pytest.approx(offset, abs=0.01)
     assert figures["release_ms"] == pytest.approx(0.2, abs=0.001)
 
 
+def test_record_of_one_biquad_against_the_other_plan(tmp_path, capsys):
+    # A record of biquad 1 judged as biquad 2, or the other way round, misses by about 13.9 dB.
+    for cell, other in (("pbp_biquad1", "pbp_biquad2"), ("pbp_biquad2", "pbp_biquad1")):
+        path = tmp_path / f"{cell}.txt"
+        write_record(path, biquad_gain.planned_gain_db(CAPS, FREQ, cell))
+        code, figures = run(capsys, path, cell=other)
+        assert code == 0
+        assert figures["gain_error_db"] == pytest.approx(
+            biquad_gain.planned_gain_db(CAPS, FREQ, cell) - biquad_gain.planned_gain_db(CAPS, FREQ, other), abs=0.01)
+        assert abs(figures["gain_error_db"]) > 13.8
+
+
 def test_swapped_pins_fail_the_bar(tmp_path, capsys):
     # in and out exchanged read as a loss of about 14 dB against the plan
-    planned = biquad1_gain.planned_gain_db(CAPS, FREQ)
+    planned = biquad_gain.planned_gain_db(CAPS, FREQ)
     path = tmp_path / "biquad1.txt"
     t = uneven_time(4e-3, 40000)
     small = 0.9 + 0.1 * np.sin(2 * math.pi * FREQ * t)
@@ -139,7 +168,7 @@ def test_garbled_record_fails(capsys, case):
 def test_garbled_capacitor_file_fails(tmp_path, capsys, case):
     path = tmp_path / "biquad1.txt"
     write_record(path, 7.0)
-    code = biquad1_gain.main([str(path), "--caps", os.path.join(CASES, case)])
+    code = biquad_gain.main([str(path), "--cell", "pbp_biquad1", "--caps", os.path.join(CASES, case)])
     assert code == 1
     assert "gain_error_db" not in capsys.readouterr().out
 
@@ -147,7 +176,7 @@ def test_garbled_capacitor_file_fails(tmp_path, capsys, case):
 def test_dips_in_phase_one_do_not_count(tmp_path, capsys):
     # The output sags towards vcm while it charges the next stage in phase 1 (clk high); only
     # its value at the end of phase 2 counts.
-    planned = biquad1_gain.planned_gain_db(CAPS, FREQ)
+    planned = biquad_gain.planned_gain_db(CAPS, FREQ)
     t = uneven_time(4e-3, 40000)
     vin = 0.9 + 0.1 * np.sin(2 * math.pi * FREQ * t)
     held = 0.1 * 10 ** ((planned + 0.2) / 20) * np.sin(2 * math.pi * FREQ * t)
