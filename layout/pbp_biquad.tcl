@@ -56,8 +56,10 @@ proc track_add {net x y} {
     global tracks
     dict lappend tracks $net [list $x $y]
 }
+set leg_guards [dict create]
+set long_guards [list]
 proc draw_row {fingers x0 ybase} {
-    global summing shield_tracks
+    global summing shield_tracks leg_guards long_guards switch_cells
     set x $x0
     set stubs [list]
     set top $ybase
@@ -90,12 +92,17 @@ proc draw_row {fingers x0 ybase} {
         rect m1 [expr {$gx - 0.16}] [expr {$cy + $b}] [expr {$gx + 0.16}] [expr {$gy + 0.16}]
         via1 $gx $gy
         lappend stubs [list $gnet $gx $gy]
-        # tap the ring at its top left
-        set tx [expr {$cx + $rx1 + 0.3}]
+        # tap the ring at its top left, and a switch finger at its top right as well
+        # The second tap puts a static stub between the gate stub and each side's stub, so that
+        # a phase meets the summing pin the same way from the n and the p finger.
         set ty [expr {$cy + $ry2 - 0.085}]
-        sq mcon $tx $ty 0.17
-        via1 $tx $ty
-        lappend stubs [list $bnet $tx $ty]
+        set taps [list [expr {$cx + $rx1 + 0.3}]]
+        if {[dict get $info name] in $switch_cells} { lappend taps [expr {$cx + $rx2 - 0.3}] }
+        foreach tx $taps {
+            sq mcon $tx $ty 0.17
+            via1 $tx $ty
+            lappend stubs [list $bnet $tx $ty]
+        }
         set x [expr {$x + [dict get $info width]}]
     }
     # order the tracks
@@ -110,12 +117,21 @@ proc draw_row {fingers x0 ybase} {
     foreach n $summing { if {$n in $nets} { lappend upper $n } }
     set rest [concat [lsearch -all -inline -regexp $rest {^bank}] [lsearch -all -inline -not -regexp $rest {^bank}]]
 
-    # Put fa and fb side by side between the first two nets of the row, which run its whole length
-    # (vdd and vbp, or vbn and the tail), so that both legs see the same neighbours.
+    # put the phases and resets lowest, under a vss guard track that runs on to the trunks
+    # A phase track beside the switched plate of CF coupled 23 fF to it over the switch row.
+    set clocks [lsearch -all -inline -regexp $rest {^(p[12]d?(_b)?|rst(_b)?)$}]
+    if {[llength $clocks]} {
+        set rest [concat $clocks guard_long [lsearch -all -inline -not -regexp $rest {^(p[12]d?(_b)?|rst(_b)?)$}]]
+    }
+
+    # put fa and fb between vss guard tracks
+    # fa and fb move in antiphase, so a track between them is tied to vss, and the tracks on
+    # their outer sides are vss too, so that both legs see the same neighbours.
     set legs [lsearch -all -inline -regexp $rest {_f[ab]$}]
     if {[llength $legs] == 2} {
         set others [lsearch -all -inline -not -regexp $rest {_f[ab]$}]
-        set rest [concat [lindex $others 0] [lsort $legs] [lrange $others 1 end]]
+        lassign [lsort $legs] fa fb
+        set rest [concat [lindex $others 0] guard $fa guard_mid $fb guard [lrange $others 1 end]]
     }
 
     # Shield each summing track from the next with a vss track. A bank plate beside another
@@ -130,9 +146,15 @@ proc draw_row {fingers x0 ybase} {
     set upper_x [list]
     foreach s $stubs { if {[lindex $s 0] in $upper} { lappend upper_x [lindex $s 1] } }
     set k 0
+    set guards [list]
     foreach n $nets {
         set y [expr {$y0 + 0.8 * $k}]
-        if {$n eq "shield"} {
+        if {$n eq "guard_long"} {
+            lappend long_guards [list [expr {$x0 + 0.5}] $y]
+        } elseif {[string match guard* $n]} {
+            lappend guards $y
+            if {$n eq "guard_mid"} { dict lappend leg_guards [string range $fa 0 end-3] $y }
+        } elseif {$n eq "shield"} {
             set x1 [expr {[tcl::mathfunc::min {*}$upper_x] - 0.7}]
             lappend shield_tracks [list $x1 $y [lindex $nets [expr {$k - 1}]] [lindex $nets [expr {$k + 1}]]]
         } else {
@@ -147,21 +169,35 @@ proc draw_row {fingers x0 ybase} {
         via2 $sx $yt
         track_add $n $sx $yt
     }
+
+    # run the guard tracks along the row and up to the vss track beyond its end
+    # A p-channel row has no vss pin, so its vss track starts there.
+    if {[llength $guards]} {
+        set xg [expr {$x + 0.6}]
+        foreach y $guards {
+            hwire m3 [expr {$x0 + 0.5}] $xg $y 0.4
+            via2 $xg $y
+        }
+        vwire m2 $xg [lindex $guards 0] [dict get $track_y vss] 0.32
+        via2 $xg [dict get $track_y vss]
+        track_add vss $xg [dict get $track_y vss]
+    }
     return [list $x [expr {$y0 + 0.8 * $k + 0.6}]]
 }
 
 # join a net of one OTA where it lies, without a trunk
 # A net in more than one row of its OTA (fa, fb, mirror) crosses the rows between on an m4 jumper
-# at the middle of its pins. fa and fb span the same length in each channel, on neighbouring
-# tracks, with their jumpers side by side, so that both legs carry the same wiring.
+# at the middle of its pins. fa and fb span the same length in each channel, with their jumpers
+# 1 um either side of an m4 vss line that joins the guard track between them in every channel.
 set m4_shapes [list]
+set leg_x [dict create]
 proc local_net {net rows} {
-    global m4_shapes tracks
+    global m4_shapes tracks leg_guards leg_x
     set partner ""
     set side 0.0
     if {[regexp {^(.*)_f([ab])$} $net -> ota leg]} {
         set partner [dict get $tracks ${ota}_f[expr {$leg eq "a" ? "b" : "a"}]]
-        set side [expr {$leg eq "a" ? -0.5 : 0.5}]
+        set side [expr {$leg eq "a" ? -1.0 : 1.0}]
     }
 
     # span each row over the net's pins and its partner's pins in the same channel
@@ -179,7 +215,25 @@ proc local_net {net rows} {
     # cross the p-channel row on m4
     set ylist [lsort -real [dict keys $rows]]
     set y1 [lindex $ylist 0]; set y2 [lindex $ylist end]
-    if {[llength $ylist] > 1} {
+    if {[llength $ylist] > 1 && $partner ne ""} {
+        # place both legs and the vss line between them at once, beside the first leg's rows
+        if {![dict exists $leg_x $ota]} {
+            set xm [expr {$xj - $side}]
+            set guards [dict get $leg_guards $ota]
+            set g1 [expr {[tcl::mathfunc::min {*}$guards] - 0.8}]
+            set g2 [expr {[tcl::mathfunc::max {*}$guards] + 0.8}]
+            while {![m4_free [expr {$xm - 1.0}] $g1 $g2] || ![m4_free $xm $g1 $g2] || ![m4_free [expr {$xm + 1.0}] $g1 $g2]} {
+                set xm [expr {$xm + 1.0}]
+            }
+            dict set leg_x $ota $xm
+            lappend m4_shapes [list [expr {$xm - 1.25}] $g1 [expr {$xm + 1.25}] $g2]
+            vwire m4 $xm $g1 $g2 0.5
+            foreach y $guards { via3 $xm $y }
+        }
+        set xj [expr {[dict get $leg_x $ota] + $side}]
+        vwire m4 $xj $y1 $y2 0.5
+        foreach y $ylist { via3 $xj $y }
+    } elseif {[llength $ylist] > 1} {
         while {![m4_free $xj $y1 $y2]} { set xj [expr {$xj + 1.0}] }
         lappend m4_shapes [list [expr {$xj - 0.25}] $y1 [expr {$xj + 0.25}] $y2]
         vwire m4 $xj $y1 $y2 0.5
@@ -242,7 +296,7 @@ proc broken_track {xs xt y} {
 # The bank enables take the trunks farthest from the summing nodes' trunks, and a vss shield
 # trunk stands after every summing trunk.
 proc draw_tracks {xtrunk0} {
-    global tracks trunk_x summing gate_only shield_tracks shield_trunks
+    global tracks trunk_x summing gate_only shield_tracks shield_trunks long_guards
     set enables {bank1 bank1_b bank2 bank2_b bank3 bank3_b}
     set trunk_x [dict create]
     set shield_trunks [list]
@@ -285,6 +339,14 @@ proc draw_tracks {xtrunk0} {
         }
     }
 
+    # run each guard under the phases past the last trunk, tied to the vss trunk
+    set xlast [expr {[tcl::mathfunc::max {*}[dict values $trunk_x]] + 0.5}]
+    foreach guard $long_guards {
+        lassign $guard x1 y
+        hwire m3 $x1 $xlast $y 0.4
+        via2 [dict get $trunk_x vss] $y
+    }
+
     # run each shield track on to the first shield trunk beyond the trunks of both its neighbours
     foreach shield $shield_tracks {
         lassign $shield x1 y below above
@@ -310,6 +372,7 @@ set nmir [finger_cell sky130_fd_pr__nfet_01v8_lvt 2 16]
 set npd  [finger_cell sky130_fd_pr__nfet_01v8 0.42 0.5]
 set nsw  [finger_cell sky130_fd_pr__nfet_01v8 1 0.15]
 set psw  [finger_cell sky130_fd_pr__pfet_01v8 2 0.15]
+set switch_cells [list [dict get $nsw name] [dict get $psw name]]
 set unit [kit_cell mim_unit sky130_fd_pr__cap_mim_m3_1 {w 4 l 4}]
 set comp [kit_cell mim_comp sky130_fd_pr__cap_mim_m3_1 {w 27 l 27}]
 
@@ -405,7 +468,10 @@ set xtrunk_end [expr {$xtrunk0 + 0.9 * ([dict size $trunk_x] + [llength $shield_
 # the other pairs go outwards round by round from the smallest part to the largest.
 set pitch_x 7.9
 set pitch_y 5.8
-set rows 19
+
+# take as many rows as fit beside the transistor rows, an odd number so that a row lies on the centre
+set rows [expr {int(($stack_top - $ay0) / $pitch_y - 1.5)}]
+set rows [expr {$rows - 1 + $rows % 2}]
 foreach plates [dict values $parts] {
     if {[lindex $plates 0] ni $summing} { error "top plate [lindex $plates 0] has no bus" }
 }
@@ -534,6 +600,12 @@ dict for {c spec} $columns {
     set r0 [dict get $first_row $c]
     for {set r $r0} {$r < $r0 + $n} {incr r} { dict set cell_of $c,$r $part }
 }
+
+# print the places of the array
+set units [tcl::mathfunc::round [::tcl::mathop::+ {*}[dict values $counts]]]
+set inner [expr {$ncol * $rows - $units}]
+puts [format "area array %d columns x %d rows, %d units, %d inner dummies (%.1f%% of the inner places)" \
+    $ncol $rows $units $inner [expr {100.0 * $inner / ($ncol * $rows)}]]
 
 # print every part's centroid against the centre of the array
 lassign [unit_xy $center [expr {($rows - 1) / 2}]] xmid ymid
@@ -752,5 +824,68 @@ foreach net $ports {
 
 save $cell
 gds write ../$cell.gds
+
+# print the area
+select top cell
+lassign [lmap v [box values] { um $v }] x1 y1 x2 y2
+puts [format "area %s %.1f um x %.1f um = %.0f um2" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+    [expr {($x2 - $x1) * ($y2 - $y1)}]]
+
+# name the inner nets for the extraction below
+# The labels go in after the GDS is written, so that the sign-off reads only the port labels.
+dict for {net points} $tracks {
+    if {$net in $ports} { continue }
+    lassign [lindex $points 0] x y
+    box [q [expr {$x - 0.1}]] [q [expr {$y - 0.1}]] [q [expr {$x + 0.1}]] [q [expr {$y + 0.1}]]
+    label $net c metal3
+}
+
+# extract the wiring capacitance of the drawn cell
+select top cell
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -o $cell.extracted.spice
+
+# sum the extracted capacitors per pair of nets
+set coupling [dict create]
+set chan [open $cell.extracted.spice r]
+foreach line [split [read $chan] "\n"] {
+    if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-0-9.e+]+)([a-z]*)$} $line -> a b number prefix]} { continue }
+    set scale [dict get {"" 1e15 f 1 a 1e-3 p 1e3} $prefix]
+    set key [lsort [list $a $b]]
+    dict set coupling $key [expr {([dict exists $coupling $key] ? [dict get $coupling $key] : 0.0) + $number * $scale}]
+}
+close $chan
+proc between {a b} {
+    global coupling
+    set key [lsort [list $a $b]]
+    return [expr {[dict exists $coupling $key] ? [dict get $coupling $key] : 0.0}]
+}
+
+# print every phase line against every summing node and switched plate, and each pair's imbalance
+set victims {a_vg b_vg cf_r cf_l b_r cc_l ci_l cq_l}
+if {$has_ci_bank} { lappend victims ci_b2 }
+set worst 0.0
+set worst_imbalance 0.0
+foreach {phase inverse} {p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b} {
+    foreach net $victims {
+        set c1 [between $phase $net]
+        set c2 [between $inverse $net]
+        set imbalance [expr {abs($c1 - $c2)}]
+        puts [format "coupling %-6s %-6s %.3f fF  %-6s %.3f fF  imbalance %.3f fF" $net $phase $c1 $inverse $c2 $imbalance]
+        set worst [expr {max($worst, $c1, $c2)}]
+        set worst_imbalance [expr {max($worst_imbalance, $imbalance)}]
+    }
+}
+puts [format "coupling largest phase line %.3f fF, largest imbalance %.3f fF" $worst $worst_imbalance]
+
+# print the coupling of the folding nodes in each OTA
+foreach ota {ota_a ota_b} {
+    puts [format "coupling %s fa to fb %.3f fF" $ota [between ${ota}_fa ${ota}_fb]]
+}
 puts "$cell written: [llength [dict keys $tracks]] nets routed, $ncol capacitor columns"
 quit -noprompt
