@@ -22,6 +22,8 @@ PERIODS = 2
 REJECTION_HZ = (600.0, 3000.0)
 REJECTION_PERIODS = 1
 REJECTION_STOP_S = 12e-3
+# The skirt rows are judged at tt only, so the 12 ms run is left out at the other corners.
+SKIRT_CORNERS = ("tt",)
 SPICEINIT = tune.SPICEINIT
 
 gain_error_db = tune.gain_error_db
@@ -44,9 +46,11 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"agreement: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 1
+    skirts = corner in SKIRT_CORNERS
 
     try:
         # model parameters from this corner's block simulations
@@ -55,7 +59,11 @@ def main():
 
         # both transistor runs at once
         # The model's block runs leave their own .spiceinit, so the transient settings are written again.
-        print("agreement: whole filter on transistors, 1.36 kHz and 600 Hz with 3 kHz", flush=True)
+        if skirts:
+            print("agreement: whole filter on transistors, 1.36 kHz and 600 Hz with 3 kHz", flush=True)
+        else:
+            print(f"agreement: whole filter on transistors at 1.36 kHz; the skirts run at "
+                  f"{', '.join(SKIRT_CORNERS)} only, not at {corner}", flush=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
         with open(GAIN_DECK) as handle:
@@ -64,15 +72,18 @@ def main():
             band_deck = tune.tune_deck(handle.read(), 0, REJECTION_HZ[0], REJECTION_STOP_S, AMPLITUDE,
                                        second=(REJECTION_HZ[1], AMPLITUDE), record="band.txt")
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            runs = [pool.submit(tune.run_transistors, header, netlist, folder, gain_deck, "gain"),
-                    pool.submit(tune.run_transistors, header, netlist, folder, band_deck, "band")]
-            gain_record, band_record = [run.result() for run in runs]
+            runs = [pool.submit(tune.run_transistors, header, netlist, folder, gain_deck, "gain")]
+            if skirts:
+                runs.append(pool.submit(tune.run_transistors, header, netlist, folder, band_deck, "band"))
+            records = [run.result() for run in runs]
 
         # each record against the model over its own window
-        (transistor_db,), (model_db,) = compare(params_path, folder, gain_record, vdd, [FREQUENCY], PERIODS,
+        (transistor_db,), (model_db,) = compare(params_path, folder, records[0], vdd, [FREQUENCY], PERIODS,
                                                 "model_centre")
-        transistor_band, model_band = compare(params_path, folder, band_record, vdd, list(REJECTION_HZ),
-                                              REJECTION_PERIODS, "model_band")
+        transistor_band, model_band = [], []
+        if skirts:
+            transistor_band, model_band = compare(params_path, folder, records[1], vdd, list(REJECTION_HZ),
+                                                  REJECTION_PERIODS, "model_band")
         errors = [gain_error_db(m, t) for m, t in [(model_db, transistor_db), *zip(model_band, transistor_band)]]
     except (AgreementError, decks.DeckError, measure.MeasureError, model.ModelError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)

@@ -12,6 +12,7 @@ RTL = os.path.join(ROOT, "rtl", "pbp_ctrl.sv")
 MODEL = os.path.join(ROOT, "model", "pbp_filter_model.sv")
 NETLIST = os.path.join(ROOT, "build", "ctrl", "pbp_ctrl.v")
 BENCH = os.path.join(ROOT, "benches", "logic", "pbp_ctrl_tb.sv")
+PRINTED_FAILURES = 200
 RESET_TEST = os.path.join(ROOT, "benches", "logic", "reset_tb.sv")
 KIT_VERILOG = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
 
@@ -46,12 +47,18 @@ def failure_lines(text):
 def read_bench(text):
     """Failures, checks, full wakes, code changes and tone checks of the Verilator bench."""
     failures = figure(text, "bench_failures")
-    counts = [figure(text, name) for name in ("checks", "full_wakes", "code_changes", "tone_checks")]
+    names = ("checks", "full_wakes", "code_changes", "tone_checks", "release_changes", "walk_steps")
+    counts = [figure(text, name) for name in names]
     if 0 in counts:
-        raise LogicError("the bench made {} checks over {} full wakes, {} code changes and {} tone checks"
-                         .format(*counts))
-    if failure_lines(text) != failures:
+        raise LogicError("the bench made {} checks over {} full wakes, {} code changes, {} tone checks, "
+                         "{} changes around the release and {} walk steps".format(*counts))
+    # The bench prints its first PRINTED_FAILURES failures and counts the rest.
+    printed = min(failures, PRINTED_FAILURES)
+    if failure_lines(text) != printed:
         raise LogicError(f"bench_failures = {failures}, but {failure_lines(text)} FAIL lines")
+    if (failures > PRINTED_FAILURES) != ("further failures are counted" in text):
+        raise LogicError(f"bench_failures = {failures}, and the note on unprinted failures is "
+                         f"{'missing' if failures > PRINTED_FAILURES else 'out of place'}")
     return (failures, *counts)
 
 
@@ -161,8 +168,9 @@ def run_bench(folder, model):
          need(BENCH), need(RTL), need(model)], folder, "verilator_build.log")
     print("running pbp_ctrl_tb", flush=True)
     text = run([os.path.join(objects, "pbp_ctrl_tb")], folder, "pbp_ctrl_tb.log")
-    failures, checks, wakes, changes, tones = read_bench(text)
-    print(f"  {failures} failures in {checks} checks, {wakes} full wakes, {changes} code changes, {tones} tone checks")
+    failures, checks, wakes, changes, tones, releases, steps = read_bench(text)
+    print(f"  {failures} failures in {checks} checks, {wakes} full wakes, {changes} code changes, {tones} tone checks, "
+          f"{releases} changes around the release, {steps} walk steps")
     return failures
 
 

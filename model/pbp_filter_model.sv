@@ -47,7 +47,6 @@ module pbp_filter_model (
     bit loaded = 1'b0;
     logic clk_last = 1'b0;
     logic [3:1] banks_last;
-    int bank_errors = 0;
 
     // Set the tt values of the committed plan (40 pF, 4 um unit) and the OTA bench
     function automatic void set_nominal();
@@ -355,13 +354,8 @@ module pbp_filter_model (
     always @(clk or pd or rst or clk_en or bank1 or bank2 or bank3) begin
         if (!loaded) load();
 
-        // follow the banks, which only move while rst holds every capacitor shorted
+        // follow the banks
         if ({bank3, bank2, bank1} !== banks_last) begin
-            if (rst === 1'b0 && !$isunknown(banks_last)) begin
-                bank_errors++;
-                $error("pbp_filter_model: banks changed from %b to %b while rst is low",
-                       banks_last, {bank3, bank2, bank1});
-            end
             banks_last = {bank3, bank2, bank1};
             engage(banks_last);
         end

@@ -58,3 +58,12 @@ def test_band_window_holds_whole_periods_of_both_tones():
     deck = tune.tune_deck(open(tune.TEMPLATE).read(), 0, low, agreement.REJECTION_STOP_S, 0.1,
                           second=(high, 0.1), record="band.txt")
     assert ".param freq=600\n" in deck and ".param freq2=3000\n" in deck and "tran 1u 0.012\n" in deck
+
+
+def test_bench_needs_its_corner(monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", "."), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert agreement.main() == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err

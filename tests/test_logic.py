@@ -17,8 +17,9 @@ def case(name):
 
 
 def test_bench_known_answer():
-    print("bench log with two failures in 406644 checks, 9 wakes, 48 code changes and 27 tone checks")
-    assert logic.read_bench(case("logic_bench_known.txt")) == (2, 406644, 9, 48, 27)
+    print("bench log with two failures in 406644 checks, 9 wakes, 48 code changes, 27 tone checks, "
+          "48 changes around the release and 400 walk steps")
+    assert logic.read_bench(case("logic_bench_known.txt")) == (2, 406644, 9, 48, 27, 48, 400)
 
 
 def test_bench_ended_early_fails():
@@ -49,6 +50,21 @@ def test_bench_failure_lines_must_match_count():
         logic.read_bench(text.replace("bench_failures = 2", "bench_failures = 3"))
 
 
+def test_bench_failures_past_the_printed_ones():
+    print("250 failures with the first 200 printed and the note, then without the note")
+    text = case("logic_bench_known.txt")
+    lines = "".join(f"FAIL at {index}.000 us: rst is 0, expected 1\n" for index in range(198))
+    many = text.replace("bench_failures = 2", "bench_failures = 250") + lines
+    noted = many + "further failures are counted without being printed\n"
+    assert logic.read_bench(noted)[0] == 250
+    with pytest.raises(logic.LogicError, match="note on unprinted failures is missing"):
+        logic.read_bench(many)
+    with pytest.raises(logic.LogicError, match="note on unprinted failures is out of place"):
+        logic.read_bench(text + "further failures are counted without being printed\n")
+    with pytest.raises(logic.LogicError, match="FAIL lines"):
+        logic.read_bench(noted.replace("FAIL at 5.000 us", "fail at 5.000 us"))
+
+
 def test_bench_without_checks_fails():
     print("a bench that made no check")
     text = case("logic_bench_known.txt").replace("\nchecks = 406644", "\nchecks = 0")
@@ -56,12 +72,14 @@ def test_bench_without_checks_fails():
         logic.read_bench(text)
 
 
-@pytest.mark.parametrize("name", ["code_changes", "tone_checks"])
-def test_bench_without_code_or_tone_checks_fails(name):
+@pytest.mark.parametrize("name, words", [("code_changes", "code changes"), ("tone_checks", "tone checks"),
+                                         ("release_changes", "changes around the release"),
+                                         ("walk_steps", "walk steps")])
+def test_bench_without_code_or_tone_checks_fails(name, words):
     print(f"a bench that printed {name} = 0, then none at all")
     text = case("logic_bench_known.txt")
     count = logic.figure(text, name)
-    with pytest.raises(logic.LogicError, match=f"0 {name.replace('_', ' ')}"):
+    with pytest.raises(logic.LogicError, match=f"0 {words}"):
         logic.read_bench(text.replace(f"{name} = {count}", f"{name} = 0"))
     with pytest.raises(logic.LogicError, match="ended early"):
         logic.read_bench(text.replace(f"{name} = {count}\n", ""))

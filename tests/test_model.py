@@ -305,42 +305,6 @@ def test_swapped_banks_move_the_centre(tmp_path):
     assert bench.code_figures(str(path), str(tmp_path), 3)["centre_error_pct"] < 0.2
 
 
-BANK_BENCH = """module bank_change_tb;
-    logic clk = 0, rst = 1, bank3 = 1;
-    real vin = 0.9, vout;
-    pbp_filter_model dut (.clk(clk), .clk_en(1'b1), .pd(1'b0), .rst(rst), .bank1(1'b1), .bank2(1'b1),
-                          .bank3(bank3), .vin(vin), .vout(vout));
-    initial begin
-        #10 bank3 = 0;
-        #10 rst = 0;
-        #10 clk = 1;
-        #10 clk = 0;
-        #10 bank3 = {flip};
-        #10 $display("bank_errors %0d", dut.bank_errors);
-        $finish;
-    end
-endmodule
-"""
-
-
-@pytest.mark.parametrize("flip, errors", [(1, 1), (0, 0)])
-def test_model_reports_a_bank_change_while_running(tmp_path, flip, errors):
-    bench_path = tmp_path / "bank_change_tb.sv"
-    bench_path.write_text(BANK_BENCH.replace("{flip}", str(flip)))
-    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-ZERODLY", "-Wno-fatal", "--timescale",
-                            "1ns/1ps", "--top-module", "bank_change_tb", "--Mdir", str(tmp_path / "obj"),
-                            "-o", str(tmp_path / "tb"), MODEL, str(bench_path)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    result = subprocess.run([str(tmp_path / "tb")], cwd=tmp_path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    if errors:
-        assert "banks changed from 011 to 111 while rst is low" in log
-        assert result.returncode != 0
-    else:
-        assert "bank_errors 0" in log and result.returncode == 0
-
-
 def test_finite_gain_lowers_the_centre_gain(tmp_path):
     ideal, finite = tmp_path / "ideal.txt", tmp_path / "finite.txt"
     bench.write_parameters(nominal(), ideal)

@@ -24,6 +24,7 @@ module pbp_ctrl_tb;
     localparam real TONE_TOLERANCE_DB = 0.5;
     localparam real REJECTION_DB = 25.0;
     localparam real HOLD_TOLERANCE = 0.001;
+    localparam int WALK_STEPS = 400;
 
     // Offsets from a rising clk edge, clk being high for the first half period
     localparam int OFFSET_COUNT = 8;
@@ -46,6 +47,8 @@ module pbp_ctrl_tb;
     int full_wakes = 0;
     int code_changes = 0;
     int tone_checks = 0;
+    int release_changes = 0;
+    int walk_steps = 0;
     bit armed = 1'b0;
     real last_clk_rise = -1.0;
     real quiescent = 0.0;
@@ -96,7 +99,10 @@ module pbp_ctrl_tb;
 
     function automatic void fail(string message);
         failures++;
-        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
+        if (failures <= 200)
+            $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
+        else if (failures == 201)
+            $display("further failures are counted without being printed");
     endfunction
 
     function automatic void check_level(string name, logic value, logic wanted);
@@ -139,8 +145,9 @@ module pbp_ctrl_tb;
                 expected_code = synchronised;
                 release_edge = gated_rises + N_RST;
             end else begin
+                // the release moves one edge on when the register loads at the next edge
                 expected_reset = 1'b1;
-                release_edge = gated_rises + 1 + N_RST;
+                release_edge = gated_rises + N_RST;
             end
         end else if (gated_rises == release_edge) begin
             expected_reset = 1'b0;
@@ -186,22 +193,28 @@ module pbp_ctrl_tb;
     end
 
     // Check each output edge against its cause
-    // A restart is the latest of clk_en rising, rst rising while en is high, and a load.
+    // A restart is the latest of clk_en rising, rst rising while en is high, and a load. fsel
+    // reaches the logic through two flip-flops, so a change is seen at the second edge after it.
     real restart = 0.0;
     real last_rst_rise = -1.0;
-    int pending_edges = -1;
+    real last_fsel_change = -1.0e9;
+    real fsel_changes [$];
+
+    function automatic bit fsel_changed_within(real from, real to);
+        foreach (fsel_changes[i])
+            if (fsel_changes[i] > from && fsel_changes[i] <= to) return 1'b1;
+        return 1'b0;
+    endfunction
 
     always @(posedge clk_gated) if (armed) begin
         checks++;
         if (!en) fail("clk_gated rose while en is low");
-        if (pending_edges >= 0) pending_edges++;
 
         // A change that the running filter ignores leaves rst low past the third edge.
-        if (pending_edges > 3 && !rst && int'(fsel) != bank_code()) begin
+        if ($realtime - last_fsel_change >= 3.0 * PERIOD && !rst && int'(fsel) != bank_code()) begin
             checks++;
-            fail($sformatf("rst still low %0d gated clk edges after fsel changed to %0d while running",
-                           pending_edges, fsel));
-            pending_edges = -1;
+            fail($sformatf("rst still low %0.3f us after fsel changed to %0d while running",
+                           ($realtime - last_fsel_change) / 1000.0, fsel));
         end
     end
     always @(posedge clk_en) if (armed) begin
@@ -216,9 +229,11 @@ module pbp_ctrl_tb;
         if ($realtime - restart != N_RST * PERIOD)
             fail($sformatf("rst fell %0.3f us after the last restart, expected %0d periods",
                            ($realtime - restart) / 1000.0, N_RST));
-        checks++;
-        if (bank_code() != int'(fsel))
-            fail($sformatf("the register holds code %0d at the release, fsel is %0d", bank_code(), fsel));
+        if ($realtime - last_fsel_change > 2.0 * PERIOD) begin
+            checks++;
+            if (bank_code() != int'(fsel))
+                fail($sformatf("the register holds code %0d at the release, fsel is %0d", bank_code(), fsel));
+        end
     end
     always @(posedge rst) if (armed && en) begin
         last_rst_rise = $realtime;
@@ -226,21 +241,23 @@ module pbp_ctrl_tb;
         checks++;
         if (!(clk && $realtime == last_clk_rise)) fail("rst rose while en is high, away from a rising clk edge");
         checks++;
-        if (pending_edges != 3)
-            fail($sformatf("rst rose while running at gated clk edge %0d after fsel changed, expected 3",
-                           pending_edges));
+        if (!fsel_changed_within($realtime - 3.0 * PERIOD, $realtime - 2.0 * PERIOD))
+            fail($sformatf("rst rose while running %0.3f us after the last change of fsel, expected 40 to 60 us",
+                           ($realtime - last_fsel_change) / 1000.0));
     end
     always @(negedge clk_en) if (armed) begin
         checks++;
         if (en) fail("clk_en fell while en is high");
     end
 
-    // Note a code change that the register has still to take
-    always @(fsel) if (armed && en && int'(fsel) != bank_code()) begin
-        code_changes++;
-        if (pending_edges < 0) pending_edges = 0;
+    // Note every change of fsel, keeping those of the last few periods
+    always @(fsel) if (armed) begin
+        if (en && int'(fsel) != bank_code()) code_changes++;
+        last_fsel_change = $realtime;
+        fsel_changes.push_back($realtime);
+        while (fsel_changes.size() > 0 && fsel_changes[0] < $realtime - 4.0 * PERIOD)
+            void'(fsel_changes.pop_front());
     end
-    always @(negedge en) pending_edges = -1;
 
     // Check that the banks move only under reset or as en falls
     always @(bank1 or bank1_b or bank2 or bank2_b or bank3 or bank3_b) if (armed) begin
@@ -252,7 +269,6 @@ module pbp_ctrl_tb;
             if (rst !== 1'b1) fail("bank enables changed while rst is low or at the edge where it fell");
             else if (last_rst_rise == moved) fail("bank enables changed at the edge where rst rose");
             restart = moved;
-            pending_edges = -1;
         end else if (bank_code() != 0) begin
             fail("bank enables changed in power-down");
         end
@@ -298,6 +314,17 @@ module pbp_ctrl_tb;
         real target = FIRST_RISE - 1.0;
         while (target <= now) target += PERIOD;
         #(target - now);
+    endtask
+
+    // Wait for rst to rise, at most five periods, so that a logic that never raises it ends the run
+    task automatic wait_rise();
+        fork
+            @(posedge rst);
+            #(5.0 * PERIOD);
+        join_any
+        disable fork;
+        checks++;
+        if (!rst) fail("rst has not risen five periods after a change of fsel");
     endtask
 
     task automatic wait_release();
@@ -444,6 +471,61 @@ module pbp_ctrl_tb;
         #(3.0 * PERIOD);
     endtask
 
+    // Check that a still fsel has ended the reset with the banks at fsel
+    task automatic check_still(string what);
+        checks++;
+        if (rst !== 1'b0 || bank_code() != int'(fsel))
+            fail($sformatf("%s: fsel still at %0d, rst is %b and the banks read code %0d", what, fsel, rst,
+                           bank_code()));
+    endtask
+
+    // Change fsel k periods after rst rose on a change, for every k up to two periods past the release
+    task automatic release_sweep(real offset);
+        for (int k = 0; k <= N_RST + 3; k++) begin
+            wait_phase(offset);
+            fsel = fsel + 2'd1;
+            wait_rise();
+            #(k * PERIOD);
+            wait_phase(offset);
+            fsel = fsel + 2'd2;
+            release_changes++;
+            #((2 * N_RST + 8) * PERIOD);
+            check_still($sformatf("fsel moved %0d periods after rst rose, %0.3f us after a clk edge", k,
+                                  offset / 1000.0));
+        end
+    endtask
+
+    // Draw from a fixed-seed linear congruential generator, so that every simulator walks alike
+    int unsigned walk_state = 32'd20261224;
+    function automatic int unsigned draw(int unsigned range);
+        walk_state = walk_state * 32'd1664525 + 32'd1013904223;
+        return (walk_state >> 8) % range;
+    endfunction
+
+    // Walk fsel and en at random points, each step a change, a power-down or a still stretch
+    task automatic random_walk(int steps);
+        for (int i = 0; i < steps; i++) begin
+            int unsigned action = draw(100);
+            real offset = 1.0 + draw(19999);
+            if (offset == HALF) offset += 1.0;
+            #(draw(2 * N_RST + 6) * HALF);
+            wait_phase(offset);
+            walk_steps++;
+            if (action < 75) begin
+                fsel = fsel + 2'(1 + draw(3));
+            end else if (action < 85) begin
+                en = 1'b0;
+                #((1 + draw(3)) * PERIOD + draw(20000) + 0.5);
+                en = 1'b1;
+            end else begin
+                #((2 * N_RST + 8) * PERIOD);
+                check_still($sformatf("walk step %0d", i));
+            end
+        end
+        #((2 * N_RST + 8) * PERIOD);
+        check_still("end of the walk");
+    endtask
+
     // Wake with the tone on at code 0, and check it a few envelope time constants after release
     task automatic tone_wake(int i, real settled_db);
         real amplitude;
@@ -562,6 +644,21 @@ module pbp_ctrl_tb;
         for (int i = 0; i < OFFSET_COUNT; i++)
             code_sequence(i);
 
+        // fsel moved at every period around the release, at four offsets
+        $display("code changes around the release");
+        fsel = 2'd0;
+        wait_phase(OFFSETS[1]);
+        en = 1'b1;
+        wait_release();
+        for (int i = 0; i < OFFSET_COUNT; i += 2)
+            release_sweep(OFFSETS[i]);
+
+        // Random walk of fsel and en
+        $display("random walk of fsel and en");
+        random_walk(WALK_STEPS);
+        en = 1'b0;
+        #(3.0 * PERIOD);
+
         // Settled gains with the tone on
         $display("tone of %0.0f mV peak", TONE_AMPLITUDE * 1.0e3);
         tone = TONE_AMPLITUDE;
@@ -600,6 +697,8 @@ module pbp_ctrl_tb;
         $display("full_wakes = %0d", full_wakes);
         $display("code_changes = %0d", code_changes);
         $display("tone_checks = %0d", tone_checks);
+        $display("release_changes = %0d", release_changes);
+        $display("walk_steps = %0d", walk_steps);
         $display("bench_failures = %0d", failures);
         $finish;
     end

@@ -194,9 +194,10 @@ The RTL bench `benches/logic/pbp_ctrl_tb.sv` runs `rtl/pbp_ctrl.sv` in Verilator
 | Check | Rule |
 |---|---|
 | clk_en and rst edges | clk_en rises and rst falls only at a rising clk edge, clk_en falls only with en |
-| rst rising while en is high | only at a rising clk edge, and exactly at the third gated edge after fsel changed |
-| rst falling | exactly N_RST periods after the last of clk_en rising, rst rising and a load, with the register holding the code on fsel |
+| rst rising while en is high | only at a rising clk edge, two to three periods after a change of fsel, and no later than three periods after a change that differs from the banks |
+| rst falling | exactly N_RST periods after the last of clk_en rising, rst rising and a load, with the register holding the code on fsel when fsel has been still for more than two periods |
 | Bank enables | change only while rst is high, never at the edge where rst rises or falls, and read code 0 whenever en is low |
+| Still fsel | after 2·N_RST + 8 still periods with en high, rst is low and the banks hold the code on fsel |
 | Output in power-down and reset | stays within 1 mV of its level at the first end of phase 2 while pd or rst is high, whatever the input |
 | Quiescent output | near vcm after 30 ms, and within 10 mV of it 4 ms after each wake at vin = vcm |
 | Settled gain | 0 dB within 1 dB at 1.36 kHz for code 0 and at 3.85 kHz for code 3, 100 mV peak |
@@ -210,17 +211,20 @@ The gain is the amplitude of a least-squares fit of a sine, a cosine and an offs
 | Wakes at vin = vcm | 9 full wakes, 40 en pulses shorter than a period, 8 falls of en during reset |
 | Code sequences | 8, each with fsel moving in power-down, a wake at a code other than 0, a change while running, a change under reset, the two bits a period apart, and en falling after a load |
 | Tone of 100 mV peak | settled gains, 8 changes from code 0 to 3 and back at 3.85 kHz, 8 wakes at 1.36 kHz |
+| Changes around the release | 48, fsel moved 0 to N_RST + 3 periods after rst rose on a change, at four of the offsets, each followed by a still stretch |
+| Random walk | 400 steps from a fixed-seed generator, each a change of fsel (75 %), en low for one to four periods (10 %) or a still stretch (15 %), at a random offset |
 
 The reset test `benches/logic/reset_tb.sv` runs the synthesised netlist `build/ctrl/pbp_ctrl.v` in Icarus with the kit's functional models and unit delays, in two copies. The first has en low from time 0 and fsel at code 3. Its outputs are printed after three periods, and any that reads x or z counts in reset_unknowns. It then checks the wake-up sequence, a change to code 2 while running (rst rising at the third edge, the load at the fourth, the release eight periods later) and en falling, and its failures count in bench_failures. The second copy has en high from time 0, as if en were high while vdd ramps, and its outputs after at least 20 periods count in en_high_unknowns. That figure states a rule of use and is not held to 0.
 
 | Figure | Value |
 |---|---|
-| bench_failures | 0 (0 in 406,644 checks of the RTL bench, 0 in 63 gate-level sequence checks) |
-| full_wakes, code_changes, tone_checks | 9, 48, 27 |
+| bench_failures | 0 (0 in 537,987 checks of the RTL bench, 0 in 63 gate-level sequence checks) |
+| full_wakes, code_changes, tone_checks | 9, 445, 27 |
+| release_changes, walk_steps | 48, 400 |
 | Settled gain at code 0, 1.36 kHz | +0.032 dB |
 | Settled gain at code 3, 3.85 kHz | +0.018 dB |
 | Code 0 at 3.85 kHz | -39.72 dB |
 | reset_unknowns | 0 (12 flip-flops unknown at time 0) |
 | en_high_unknowns | 8 (rst, rst_b and the six bank enables, with pd 0, clk_en 1) |
 
-These come from `make logic` on the model with the nominal parameters of the committed plan, which took 8 s. A copy of the model whose integrators never update fails all 27 tone checks and passes the rest. The planted fault `tests/faults/ctrl_code_loads_at_wake.patch`, in which a change of fsel while running never raises rst, gives bench_failures = 25,814, and `tests/faults/ctrl_reset_count_wraps.patch` gives 2,220.
+These come from `make logic` on the model with the nominal parameters of the committed plan, which took 16 s. A copy of the model whose integrators never update fails all 27 tone checks and passes the rest. The planted fault `tests/faults/ctrl_code_loads_at_wake.patch`, in which a change of fsel while running never raises rst, gives bench_failures = 63,970, `tests/faults/ctrl_reset_count_wraps.patch` gives 11,889, and `tests/faults/ctrl_code_loads_at_release.patch`, in which a load at the last count edge takes priority over the release, gives 614. The bench prints its first 200 failures and counts the rest, and a change that never raises rst ends its wait after five periods.

@@ -14,7 +14,7 @@
 | vin | input, real | Absolute input voltage in V |
 | vout | output, real | Absolute output voltage in V, valid at the end of phase 2 |
 
-pd takes precedence over rst. After pd falls with rst low, the integrators keep the parked 0 V until they are reset or the phases move them. The banks must only change while rst is high, because the circuit switches them only while every integrating capacitor is shorted. A bank input that changes while rst is low is reported with `$error` and counted in `bank_errors`, and the new capacitors then apply from the next update. The model has no `timescale` and uses no delays, so you can compile it beside the logic with `--timescale 1ns/1ps`.
+pd takes precedence over rst. After pd falls with rst low, the integrators keep the parked 0 V until they are reset or the phases move them. The banks must only change while rst is high, because the circuit switches them only while every integrating capacitor is shorted. The model does not check this rule itself. A guard that did could not see a bank that changes at the same clock edge as rst falls, because the model may read the banks before rst in that time step, so the logic bench checks the rule at every bank edge instead (see Control logic and clock generator). A bank change takes effect from the next update. The model has no `timescale` and uses no delays, so you can compile it beside the logic with `--timescale 1ns/1ps`.
 
 ## Charge equations
 
