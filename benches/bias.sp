@@ -14,7 +14,7 @@ rpd pd_src pd 1k
 
 xbias vdd 0 iref pd vbn vbcn vbp vbcp pbp_bias
 
-* the four OTAs of the filter as followers at vcm, as their reset switches hold them while rst is high
+* load with the four OTAs of the filter, each a follower at vcm as its reset switch holds it while rst is high
 xota1 vdd 0 vcm out1 out1 vbn vbcn vbp vbcp pd pbp_ota
 xota2 vdd 0 vcm out2 out2 vbn vbcn vbp vbcp pd pbp_ota
 xota3 vdd 0 vcm out3 out3 vbn vbcn vbp vbcp pd pbp_ota

@@ -63,7 +63,7 @@ proc draw_row {fingers x0 ybase} {
         set x [expr {$x + [dict get $info width]}]
     }
 
-    # one track per net, the supplies first
+    # give every net one track, the supplies lowest
     set nets [list]
     foreach s $stubs { set n [lindex $s 0]; if {$n ni $nets} { lappend nets $n } }
     set nets [concat [lsearch -all -inline -regexp $nets {^(vss|vdd)$}] \
