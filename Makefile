@@ -50,11 +50,14 @@ $(COSIM): $(CTRL) scripts/ctrl_cosim.py scripts/liberty.py
 	$(PYTHON) scripts/ctrl_cosim.py
 
 # drawn cells in Magic, into build/layout, each with Magic's antenna check
-DRAWN := pbp_biquad1
+DRAWN := pbp_biquad1 pbp_clkgen
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/pbp_biquad1.gds: layout/pbp_biquad1.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh
 	sh scripts/draw_layout.sh pbp_biquad1 $<
+
+build/layout/pbp_clkgen.gds: layout/pbp_clkgen.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh
+	sh scripts/draw_layout.sh pbp_clkgen $<
 
 # picture of biquad 1 for the documents, drawn by KLayout
 .PHONY: layout-png
