@@ -80,10 +80,12 @@ dict for {n c} $row_count {
 
 # draw a row of fingers and its channel
 # Every net of the row has one m3 track in the channel above it, and each pin a straight m2
-# stub up to its track. The phases take the top tracks of the driver channel in pairs.
+# stub up to its track. The phases take the top tracks of the driver channel in pairs, with a
+# vss shield track below each pair.
 set tracks [dict create]
+set shield_y [list]
 proc draw_row {fingers ybase} {
-    global tracks phases
+    global tracks phases shield_y
     set x 0.0
     set stubs [list]
     set top $ybase
@@ -131,13 +133,14 @@ proc draw_row {fingers ybase} {
         set n [lindex $s 0]
         if {$n ni $nets && $n ni $phases} { lappend nets $n }
     }
-    foreach n $phases {
-        if {[lsearch -index 0 $stubs $n] >= 0} { lappend nets $n }
+    foreach {n n_b} $phases {
+        if {[lsearch -index 0 $stubs $n] >= 0} { lappend nets shield $n $n_b }
     }
     set y0 [expr {$top + 1.2}]
     set k 0
     foreach n $nets {
-        dict set track_y $n [expr {$y0 + 0.8 * $k}]
+        set y [expr {$y0 + 0.8 * $k}]
+        if {$n eq "shield"} { lappend shield_y $y } else { dict set track_y $n $y }
         incr k
     }
     foreach s $stubs {
@@ -161,17 +164,20 @@ foreach row $rows {
 set ytop [expr {$y + 1.0}]
 
 # place the trunks right of the rows, one m2 column for each net that leaves its row
-# The supplies come first, the internal nets next and the phases last, each beside its inverse.
+# The supplies come first, the internal nets next and the phases last, each beside its inverse
+# and each pair after a vss shield trunk.
 set order {vss vdd}
 foreach n [lsort $trunk_nets] {
     if {$n ni $order && $n ni $phases} { lappend order $n }
 }
-set order [concat $order $phases]
+foreach {n n_b} $phases { lappend order shield $n $n_b }
 set xtrunk0 [expr {$xmax + 2.0}]
 set trunk_x [dict create]
+set shield_x [list]
 set k 0
 foreach n $order {
-    dict set trunk_x $n [expr {$xtrunk0 + 0.9 * $k}]
+    set x [expr {$xtrunk0 + 0.9 * $k}]
+    if {$n eq "shield"} { lappend shield_x $x } else { dict set trunk_x $n $x }
     incr k
 }
 set xright [expr {$xtrunk0 + 0.9 * ($k - 1) + 1.0}]
@@ -199,6 +205,17 @@ dict for {net pins} $tracks {
             hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.4
         }
     }
+}
+
+# run the shield tracks from the left edge over every trunk, tied to vss and to each shield trunk
+foreach y $shield_y {
+    hwire m3 0.5 [lindex $shield_x end] $y 0.4
+    via2 [dict get $trunk_x vss] $y
+    dict lappend ys vss $y
+    foreach x $shield_x { via2 $x $y }
+}
+foreach x $shield_x {
+    vwire m2 $x [lindex $shield_y 0] $ytop 0.4
 }
 
 # draw the trunks
