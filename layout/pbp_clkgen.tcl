@@ -34,6 +34,7 @@ set input_row [list \
     [list $n42 nand_mid clk_b request1 vss] [list $p84 vdd clk_b request1 vdd] \
     [list $p84 vdd request1 request2 vdd] [list $n42 vss request1 request2 vss]]
 
+# list one delay chain, from the phase request to the busy signal that holds off the other phase
 proc chain_row {k request other} {
     global n42 n42l1 p84 p84l1 pl4 pl15 pc2 pc4
     set on on$k; set slow slow$k; set ond ond$k; set guard guard$k
