@@ -103,6 +103,7 @@ proc draw_row {fingers x0 ybase} {
             via1 $tx $ty
             lappend stubs [list $bnet $tx $ty]
         }
+        set ring_end [expr {$cx + $rx2}]
         set x [expr {$x + [dict get $info width]}]
     }
     # order the tracks
@@ -126,7 +127,7 @@ proc draw_row {fingers x0 ybase} {
 
     # put fa and fb between vss guard tracks
     # fa and fb move in antiphase, so a track between them is tied to vss, and the tracks on
-    # their outer sides are vss too, so that both legs see the same neighbours.
+    # their outer sides are vss too, so that each leg's track has vss on both sides.
     set legs [lsearch -all -inline -regexp $rest {_f[ab]$}]
     if {[llength $legs] == 2} {
         set others [lsearch -all -inline -not -regexp $rest {_f[ab]$}]
@@ -170,6 +171,14 @@ proc draw_row {fingers x0 ybase} {
         track_add $n $sx $yt
     }
 
+    # start every phase track at the left end of the row
+    # A phase track that began at its first gate crossed the stubs between that gate's n and p
+    # finger, which the inverse phase's track did not reach. That gave the plate of the first
+    # gate of each phase 0.11 to 0.20 fF more from one phase of the pair than from the other.
+    foreach n $clocks {
+        if {[string match p* $n]} { track_add $n [expr {$x0 + 0.7}] [dict get $track_y $n] }
+    }
+
     # run the guard tracks along the row and up to the vss track beyond its end
     # A p-channel row has no vss pin, so its vss track starts there.
     if {[llength $guards]} {
@@ -182,7 +191,7 @@ proc draw_row {fingers x0 ybase} {
         via2 $xg [dict get $track_y vss]
         track_add vss $xg [dict get $track_y vss]
     }
-    return [list $x [expr {$y0 + 0.8 * $k + 0.6}]]
+    return [list $x [expr {$y0 + 0.8 * $k + 0.6}] [expr {$ring_end - $x0 - 1.0}]]
 }
 
 # join a net of one OTA where it lies, without a trunk
@@ -293,14 +302,17 @@ proc broken_track {xs xt y} {
 }
 
 # run every track on to its trunk, one m2 column for each net
-# The bank enables take the trunks farthest from the summing nodes' trunks, and a vss shield
-# trunk stands after every summing trunk.
+# The phases and resets take the trunks nearest the rows, so that their tracks end before any
+# other trunk. With them after the switched plates' trunks, each phase track crossed the trunks
+# of cf_l, cc_l, ci_l and cq_l and coupled up to 0.42 fF to them. The bank enables take the
+# trunks farthest from the summing nodes' trunks, and a vss shield trunk stands after every
+# summing trunk.
 proc draw_tracks {xtrunk0} {
     global tracks trunk_x summing gate_only shield_tracks shield_trunks long_guards
     set enables {bank1 bank1_b bank2 bank2_b bank3 bank3_b}
     set trunk_x [dict create]
     set shield_trunks [list]
-    set order [list vss]
+    set order [concat {p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b} vss]
     foreach net [lreverse $summing] { lappend order $net shield }
     lappend order vcm vdd
     foreach net [lsort [dict keys $tracks]] {
@@ -451,9 +463,12 @@ set ay0 [expr {[llength $bottom_buses] * $bus_pitch + 7.0}]
 load $cell -silent
 set y [expr {$ay0 + 1.0}]
 set xmax 0.0
+set k 1
 foreach row [concat [list $switch_row] [ota_rows ota_a a_vg va] [ota_rows ota_b b_vg out] [list $bank_row]] {
-    lassign [draw_row $row 0.0 [expr {$y + 1.0}]] xend y
+    lassign [draw_row $row 0.0 [expr {$y + 1.0}]] xend y length
     set xmax [expr {max($xmax, $xend)}]
+    puts [format "area row %d %.1f um long from ring to ring" $k $length]
+    incr k
 }
 set stack_top $y
 set xtrunk0 [expr {$xmax + 2.0}]
@@ -582,6 +597,8 @@ proc unit_xy {col row} {
 # Neighbouring columns then face each other with their top plates or with their bottom plates,
 # so a summing node never runs beside the other integrator's output. The unit's plate sits
 # 0.73 um off its cell centre, and the mirror image keeps that offset out of each pair's centroid.
+# Note that the centre column and its left neighbour are both unmirrored, so there the left
+# column's bottom plate faces the centre column's top plate, across the same vss shields.
 proc flip {col} {
     global center
     set k [expr {$col - $center}]
@@ -623,6 +640,13 @@ foreach part [dict keys $parts] {
     set dy [expr {round(100.0 * $sy / $n) / 100.0 + 0.0}]
     puts [format "centroid %-6s %3d units  dx %+.2f um  dy %+.2f um" $part $n $dx $dy]
 }
+
+# print the part of every column from left to right, a mirrored column marked with a quote
+set order [list]
+for {set c 0} {$c < $ncol} {incr c} {
+    lappend order "[lindex [dict get $columns $c] 0][expr {[flip $c] < 0 ? {'} : {}}]"
+}
+puts "match columns $order"
 
 # place the units
 for {set c -1} {$c <= $ncol} {incr c} {
@@ -854,7 +878,8 @@ ext2spice -o $cell.extracted.spice
 set coupling [dict create]
 set chan [open $cell.extracted.spice r]
 foreach line [split [read $chan] "\n"] {
-    if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-0-9.e+]+)([a-z]*)$} $line -> a b number prefix]} { continue }
+    # A capacitor to the substrate ends in a comment, "$ **FLOATING".
+    if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-0-9.e+]+)([a-z]*)(\s+\$.*)?$} $line -> a b number prefix]} { continue }
     set scale [dict get {"" 1e15 f 1 a 1e-3 p 1e3} $prefix]
     set key [lsort [list $a $b]]
     dict set coupling $key [expr {([dict exists $coupling $key] ? [dict get $coupling $key] : 0.0) + $number * $scale}]
@@ -883,9 +908,20 @@ foreach {phase inverse} {p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b} {
 }
 puts [format "coupling largest phase line %.3f fF, largest imbalance %.3f fF" $worst $worst_imbalance]
 
-# print the coupling of the folding nodes in each OTA
+# print the coupling of the folding nodes in each OTA, and what else each of them sees
 foreach ota {ota_a ota_b} {
     puts [format "coupling %s fa to fb %.3f fF" $ota [between ${ota}_fa ${ota}_fb]]
+    foreach leg {fa fb} {
+        set total 0.0
+        set line ""
+        foreach net {vss vdd vbp vbcp vcm} {
+            append line [format "  %s %.2f" $net [between ${ota}_$leg $net]]
+        }
+        dict for {key c} $coupling {
+            if {"${ota}_$leg" in $key} { set total [expr {$total + $c}] }
+        }
+        puts [format "coupling %s %s total %.2f fF:%s" $ota $leg $total $line]
+    }
 }
 puts "$cell written: [llength [dict keys $tracks]] nets routed, $ncol capacitor columns"
 quit -noprompt
