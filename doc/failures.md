@@ -194,3 +194,30 @@ that made no code change. signoff takes a crash as no catch. The bench now count
 fsel that the register has still to take as a code change, and fails each change after which rst
 is still low past the third gated clk edge. On a patched copy the bench then reports 25,859
 failures and exits normally, and the clean design reports none.
+
+## Layout of the biquads
+
+- In the drawing of biquad 1 before the shared script, fa and fb of each OTA ran on neighbouring metal 3 tracks
+  over about 140 µm and coupled 35 fF to each other. They move in antiphase, so each saw about
+  133 fF, and their other neighbours differed (vdd 34.3 against 7.5 fF, vbp 3.2 against
+  29.6 fF). Their tracks now lie between vss guard tracks, one of them between the two legs and
+  joined to a metal 4 vss line between their jumpers. Magic's extraction then gives 1.23 fF
+  from fa to fb, and vdd 7.95 against 7.40 fF, vbp 3.18 against 3.45 fF.
+- A phase track beside the switched plate of CF coupled 23 fF to it over the switch row. The
+  phases and resets now take the lowest tracks of the switch row's channel, under a vss guard.
+- The gate stub of p1_b ran 1.05 µm from the drain stub of a_vg, and a_vg saw 0.57 fF from
+  p1_b and b_vg 0.69 fF from p2_b, with pair imbalances of 0.36 and 0.43 fF. A second tap at the
+  top right of every switch finger's ring now puts a static stub between the gate stub and the
+  stub on either side, which brought both under 0.3 fF and their imbalances under 0.07 fF.
+- The phase tracks then still crossed the trunks of cf_l, cc_l, ci_l and cq_l, whose trunks
+  came first in alphabetical order, and each crossing of a plate's trunk cost about 0.07 fF
+  (cf_l to p1d 0.418 fF, cc_l 0.393 fF). The phases and resets now take the trunks nearest
+  the rows, so their tracks end before any other trunk.
+- A phase track began at its first gate, so it crossed the stubs between that gate's n and p
+  finger, which its inverse's track did not reach. The plate of the first gate of each phase
+  saw 0.11 to 0.20 fF more from one line of the pair than from the other (cf_l 0.350 against
+  0.164 fF from p1d and p1d_b). Every phase track now starts at the left end of the row, and the
+  largest imbalance is 0.068 fF.
+- The script's own summary of the extraction dropped every capacitor to the substrate, because
+  ext2spice ends those lines with a comment ("$ **FLOATING") that the pattern did not allow. The
+  printed totals of fa and fb lacked about 80 fF each. The pattern now takes the comment.

@@ -1,42 +1,55 @@
-# Layout of biquad 1
+# Layout of the biquads
 
-The first biquad, pbp_biquad1, is drawn in Magic by one Tcl script, `layout/pbp_biquad1.tcl`. The script places the kit's own device generators (sky130::*_draw) and draws every wire itself, with no router. It holds the capacitor banks of the programmable centre frequency and their switches. It writes `build/layout/pbp_biquad1.gds`, which signoff checks against the schematic in `cells/pbp_biquad.spice` and extracts for simulation. The layout is never committed.
+Both biquads, pbp_biquad1 and pbp_biquad2, are drawn in Magic by one Tcl script, `layout/pbp_biquad.tcl`, which takes the cell name from the environment (CELL). The script places the kit's own device generators (sky130::*_draw) and draws every wire itself, with no router. It reads the parts of each capacitor array (fixed parts and banks) and their unit counts from the planner's netlist, pbp_caps1 or pbp_caps2 in `cells/pbp_caps.spice`, so the two biquads differ only in their arrays and in the CI bank of biquad 1, whose unit and two gates end the bank switch row. The script writes `build/layout/CELL.gds`, which signoff checks against the schematics in `cells/pbp_biquad.spice` and extracts for simulation. The layout is never committed.
 
 ![pbp_biquad1, drawn](biquad1_layout.png)
 
 ## Rebuilding
 
-You rebuild the layout with
+You rebuild the layouts with
 
 ```
 make layout
 ```
 
-which runs `scripts/draw_layout.sh` for every drawn cell. That runs `magic -dnull -noconsole` with the kit's `sky130A.magicrc` on the cell's script, which draws in its own work folder (build/layout/CELL, emptied first) with the paint helpers of `layout/paint.tcl`, and fails unless the script reaches its end and writes the GDS. The script prints the centroid of every capacitor part as it places the array. `make layout` then runs Magic's antenna check (`layout/antenna.tcl`) on the written GDS with the kit's rules, lists every error, and removes the GDS and fails unless there are none. The sign-off runs no antenna rules, so this is the only antenna check.
+which runs `scripts/draw_layout.sh` for every drawn cell. That runs `magic -dnull -noconsole` with the kit's `sky130A.magicrc` on the cell's script, which draws in its own work folder (build/layout/CELL, emptied first) with the paint helpers of `layout/paint.tcl`, and fails unless the script reaches its end and writes the GDS. `make layout` then runs Magic's antenna check (`layout/antenna.tcl`) on the written GDS with the kit's rules, lists every error, and removes the GDS and fails unless there are none. The sign-off runs no antenna rules, so this is the only antenna check.
 
-`signoff extract signoff/biquad1.toml pbp_biquad1` matches the layout against the schematic in seconds and writes the extracted netlist to `build/extracted/pbp_biquad1.spice`. `signoff run signoff/biquad1.toml` runs the whole check: Magic DRC with the full rules, the kit's KLayout deck, LVS, capacitance extraction, the biquad 1 bench at three corners and the planted layout fault. `make layout-png` redraws the picture above from the GDS.
+For each biquad the script prints, and `make layout` shows:
+
+| Line | Contents |
+|---|---|
+| `area row` | Length of each transistor row, from the first guard ring to the last |
+| `area array` | Columns and rows of the array, its units and the inner places left to dummies |
+| `centroid` | Offset of every part's centroid from the centre of the array |
+| `match columns` | The part of every column from left to right, a mirrored column marked with a quote |
+| `area CELL` | Size of the cell |
+| `coupling` | From Magic's extraction of the cell just drawn: every phase line against every summing node and switched plate with the imbalance of each phase pair, fa to fb in each OTA, and what else fa and fb see |
+
+The couplings come from a capacitance-only extraction that the script runs after writing the GDS, with the inner nets labelled for it. The labels are added after the GDS is written, so the sign-off reads only the port labels.
+
+`signoff extract signoff/biquad1.toml pbp_biquad1` (or biquad2 and pbp_biquad2) matches a layout against its schematic in seconds and writes the extracted netlist to `build/extracted/CELL.spice`. `signoff run signoff/biquad1.toml` and `signoff run signoff/biquad2.toml` run the whole check: Magic DRC with the full rules, the kit's KLayout deck, LVS, capacitance extraction, the biquad's bench at three corners and, for biquad 1, the planted layout fault. `make layout-png` redraws the picture above from the GDS of biquad 1.
 
 ## Floorplan
 
-The block is 656.5 µm wide and 186.8 µm high. The transistors sit on the left in eight rows, then a column of vertical trunks, the capacitor array, and the two compensation capacitors on the right.
+The transistors sit on the left in eight rows, then a column of vertical trunks, the capacitor array, and the two compensation capacitors on the right. The rows are the same in both biquads but the bank switch row.
 
 | Region | Contents |
 |---|---|
-| Row 1 (bottom) | The 14 transmission gates of the switched capacitors and the resets, n and p finger side by side (105 µm) |
-| Rows 2 to 4 | OTA A, its n-channel row (224 µm) and its two p-channel rows (175 and 184 µm) |
+| Row 1 (bottom) | The 14 transmission gates of the switched capacitors and the resets, n and p finger side by side (103.0 µm from ring to ring) |
+| Rows 2 to 4 | OTA A, its n-channel row (221.7 µm) and its two p-channel rows (173.2 and 182.4 µm) |
 | Rows 5 to 7 | OTA B, the same three rows |
-| Row 8 (top) | The 14 bank switches, 12 for the banks of CA and CB and 2 for the bank of CI (105 µm), each bank's shorting gate before its series gate |
-| Trunks | One metal 2 column for every net but those inside one OTA, carrying the port labels, with a vss column after each summing net |
-| Array | pbp_caps1, 41 columns of 19 units inside a ring of dummy units |
+| Row 8 (top) | The bank switches, 12 for the banks of CA and CB (88.0 µm in biquad 2), and in biquad 1 two more for the CI bank unit (103.0 µm), each bank's shorting gate before its series gate |
+| Trunks | One metal 2 column for every net but those inside one OTA, carrying the port labels. The phases and resets come first, then vss, then each summing net with a vss column after it |
+| Array | pbp_caps1 in 31 columns of 25 units, pbp_caps2 in 43 columns of 23 units, each inside a ring of dummy units. The script takes the largest odd number of rows that fits beside the transistor rows |
 | Right of the array | The two 27 µm compensation capacitors, one above the other |
 
-Every transistor finger is drawn by the generator with nf = 1 and its own guard ring, which ties the body to vss (n-channel) or vdd (p-channel). Source and drain leave under the ring on metal 1 and rise on metal 2 beside it, and the gate and the ring tap rise on metal 2 from the top. Above each row lies a routing channel with one metal 3 track for every net of the row, and each pin runs straight up to its track. vss is the only net that taps the substrate.
+Every transistor finger is drawn by the generator with nf = 1 and its own guard ring, which ties the body to vss (n-channel) or vdd (p-channel). Source and drain leave under the ring on metal 1 and rise on metal 2 beside it, and the gate and the ring tap rise on metal 2 from the top. A switch finger has a second tap at the top right of its ring. Above each row lies a routing channel with one metal 3 track for every net of the row, and each pin runs straight up to its track. vss is the only net that taps the substrate.
 
-A net that leaves its row runs on along its track to its trunk, where it joins its other rows, the array and its port. The nets inside one OTA (fa, fb, mirror, tail, na, nb) have no trunk. A net in more than one row of its OTA crosses the rows between on a metal 4 jumper at the middle of its pins. Each OTA's current sources M4 and M5 fill two p-channel rows of ten fingers each, so the widest row is now the n-channel row.
+A net that leaves its row runs on along its track to its trunk, where it joins its other rows, the array and its port. The nets inside one OTA (fa, fb, mirror, tail, na, nb) have no trunk. A net in more than one row of its OTA crosses the rows between on a metal 4 jumper at the middle of its pins. Each OTA's current sources M4 and M5 fill two p-channel rows of ten fingers each, so the widest row is the n-channel row.
 
 The bank switches sit in the top row, right below the buses of the summing nodes. In every channel the summing nodes and the bank plates that join them (a_vg, b_vg, cf_r, b_r, ca_b1 to cb_b3) take the top tracks above the vss track, away from every output, input and clock track, with a vss track between each two of them. The bank enables take the lowest tracks of their channel and the trunks farthest from those of the summing nodes. A first drawing of the banks ran the tracks of ca_b2, cb_b1 and cb_b2 beside those of va and out in the bank row's channel. That added about 30 fF to each of those banks, so CA and CB grew by 0.7% and 0.8% against the other capacitors, and biquad 1 read 0.39 dB below its plan at tt and 0.47 dB below at ff_hot in the sign-off run of that drawing.
 
-The array holds one capacitor part in each column. The top plates of a column are joined on metal 4 and leave on a metal 5 riser to a metal 3 bus above the array (b_r, b_vg, a_vg, cf_r, ca_b2, ca_b3, cb_b2, cb_b3, ca_b1 and cb_b1, from the bottom). The bottom plates leave the same way to the buses below the array (va, out, cf_l, cc_l, ci_l, cq_l, ci_b2), with the vss bus nearest the ring. The buses end on the trunks, and those of va, out and vss run on to the compensation capacitors.
+The array holds one capacitor part in each column. The top plates of a column are joined on metal 4 and leave on a metal 5 riser to a metal 3 bus above the array (b_r, b_vg, a_vg, cf_r, ca_b2, ca_b3, cb_b2, cb_b3, ca_b1 and cb_b1, from the bottom, each where its biquad has it). The bottom plates leave the same way to the buses below the array (va, out, cf_l, cc_l, ci_l, cq_l and in biquad 1 ci_b2), with the vss bus nearest the ring. The buses end on the trunks, and those of va, out and vss run on to the compensation capacitors.
 
 ## Shielding of the bank plates
 
@@ -57,7 +70,7 @@ You print the coupling of every bank plate from an extracted netlist with
 python3 scripts/bank_coupling.py build/extracted/pbp_biquad1.spice
 ```
 
-which sums the capacitors of the subcircuit pbp_biquad1 per pair of nets, and marks each pair as own (the bank's bottom plate, which is part of the bank), static or signal. It fails on a netlist that it cannot read, and with `--limit` on a signal pair above the limit in fF. The table below compares the extraction of the first drawing of the banks with that of today's layout, both by `signoff extract signoff/biquad1.toml pbp_biquad1`.
+which sums the capacitors of the subcircuit pbp_biquad1 per pair of nets, and marks each pair as own (the bank's bottom plate, which is part of the bank), static or signal. It fails on a netlist that it cannot read, and with `--limit` on a signal pair above the limit in fF. The table below compares the extraction of the first drawing of the banks with that of the first shielded drawing, both of biquad 1 by `signoff extract signoff/biquad1.toml pbp_biquad1`, made before one script drew both biquads.
 
 | Nets | First drawing (fF) | Shielded (fF) |
 |---|---|---|
@@ -78,44 +91,86 @@ which sums the capacitors of the subcircuit pbp_biquad1 per pair of nets, and ma
 | Largest signal pair of one plate | 59.75 | 1.26 |
 | One plate to every signal net, least and most | 9.88 to 138.82 | 1.55 to 2.76 |
 
-What remains is mostly between a bank plate and its own summing node (1.0 to 1.3 fF), which is shorted while the bank is engaged and adds to CA or CB while it is disengaged. The same shields took the summing nodes apart too: a_vg to b_vg fell from 57.9 fF to 0.3 fF, cf_r to b_r from 72.1 fF to 0.2 fF and b_vg to cf_r from 46.7 fF to 0.1 fF. With the order of the bank switch row, the wiring between the plates of CA and CB (120.9 fF over 55 units and 169.4 fF over 77 units, 2.20 fF a unit) now lies within 0.03 fF a unit of CF, CC and CI.
+What remains is mostly between a bank plate and its own summing node (1.0 to 1.3 fF), which is shorted while the bank is engaged and adds to CA or CB while it is disengaged. The same shields took the summing nodes apart too: a_vg to b_vg fell from 57.9 fF to 0.3 fF, cf_r to b_r from 72.1 fF to 0.2 fF and b_vg to cf_r from 46.7 fF to 0.1 fF. With the order of the bank switch row, the wiring between the plates of CA and CB (120.9 fF over 55 units and 169.4 fF over 77 units, 2.20 fF a unit) lay within 0.03 fF a unit of CF, CC and CI.
 
-The price is capacitance to vss. Each bank plate now carries 183 to 251 fF to vss and vdd (31 to 67 fF before) and each summing node 335 to 359 fF (130 to 160 fF before), and the block grew by 10%. Load on these nets does not move the gain. A copy of the biquad 1 deck set to code 3 and f_3 (3847 Hz) read the same gain within 0.005 dB at tt on an earlier shielded drawing with every capacitor to vss and vdd removed from its extracted netlist.
+The price is capacitance to vss. Each bank plate of that drawing carries 183 to 251 fF to vss and vdd (31 to 67 fF before) and each summing node 335 to 359 fF (130 to 160 fF before), and the block grew by 10%. Load on these nets does not move the gain. A copy of the biquad 1 deck set to code 3 and f_3 (3847 Hz) read the same gain within 0.005 dB at tt on an earlier shielded drawing with every capacitor to vss and vdd removed from its extracted netlist.
+
+## Phase lines and folding nodes
+
+Every phase line moves by the full supply twice a period, so its coupling to a summing node or to a switched plate injects charge that the integrators keep. The aim is at most 0.34 fF (1% of a unit) from any phase line to any such net, and under 0.1 fF between the two lines of a phase pair, whose edges then mostly cancel. The switch row and its channel are drawn to that end:
+
+| Where | Measure |
+|---|---|
+| Switch fingers | A vss or vdd tap at both top corners of the ring, so a static stub stands between the gate stub and the stub on either side, and a phase meets the summing pin the same way from the n and the p finger |
+| Switch row channel | The phases and resets take the lowest tracks, under a vss guard track that runs on past the last trunk |
+| Phase tracks | Every phase track starts at the left end of the row, so the two tracks of a pair cross the same stubs |
+| Trunks | The phases and resets take the trunks nearest the rows, so their tracks end before any other trunk |
+
+Before the last two measures the phase tracks crossed the trunks of cf_l, cc_l, ci_l and cq_l (up to 0.42 fF), and the first gate of each phase gave its plate 0.11 to 0.20 fF more from one line of the pair than from the other (Design failures, Layout of the biquads).
+
+fa and fb of each OTA move in antiphase. In every channel their tracks sit between vss guard tracks, one below, one between them and one above, and the guard between them runs on a metal 4 line between their jumpers, which join it in every channel. Each leg's track thus has vss on both sides. The drawing of biquad 1 before the shared script put them on neighbouring tracks with vdd and vbp outside, and fa and fb coupled 35 fF to each other.
+
+`make layout` at the commit of this section printed the figures below from the extraction of each biquad. Both biquads give the same couplings, because their switch rows and OTAs are the same. The extraction of the same layouts by `signoff run` (pex) gives the same largest coupling, imbalance and fa to fb within 0.001 fF.
+
+| Net | Largest phase coupling (fF) | Largest imbalance in a pair (fF) |
+|---|---|---|
+| a_vg | 0.260 (p1_b) | 0.062 |
+| b_vg | 0.280 (p2_b) | 0.068 |
+| cf_r | 0.301 (p2_b) | 0.062 |
+| b_r | 0.302 (p2_b) | 0.062 |
+| cf_l | 0.318 (p1d) | 0.052 |
+| cc_l | 0.319 (p1d) | 0.054 |
+| ci_l | 0.319 (p1d) | 0.054 |
+| cq_l | 0.318 (p1d) | 0.053 |
+| ci_b2 (biquad 1) | 0.000 | 0.000 |
+
+The largest is 0.319 fF against the aim of 0.34 fF, and the largest imbalance 0.068 fF against 0.1 fF. What remains on the switched plates is mostly the wiring of each plate's own switch to its gate.
+
+| Node (Magic's extraction) | Biquad 1, OTA A | Biquad 1, OTA B | Biquad 2, OTA A | Biquad 2, OTA B |
+|---|---|---|---|---|
+| fa to fb (fF) | 1.23 | 1.23 | 1.23 | 1.23 |
+| fa, total (fF) | 98.81 | 98.67 | 97.93 | 97.84 |
+| fb, total (fF) | 101.73 | 101.63 | 101.09 | 100.97 |
+| fa to vdd, fb to vdd (fF) | 7.95, 7.40 | 7.95, 7.41 | 7.95, 7.40 | 7.91, 7.36 |
+| fa to vbp, fb to vbp (fF) | 3.18, 3.45 | 3.19, 3.47 | 3.18, 3.45 | 3.19, 3.47 |
+| fa to vss, fb to vss (fF) | 80.00, 81.89 | 79.93, 81.85 | 79.13, 81.26 | 79.14, 81.25 |
+
+The aim for fa to fb is under 2 fF. fa sees 2.30 fF of vcm against 0.26 fF for fb, because vcm is the gate of M1 beside fa's own drain. That drawing gave fa 34.3 fF to vdd against 7.5 fF for fb, and fb 29.6 fF to vbp against 3.2 fF for fa.
 
 ## Matching
 
 | Element | Measure |
 |---|---|
 | Unit capacitors | Every capacitor is built from the 4 µm unit of the plan, with the same surroundings on each unit |
-| Parts | Each integrating capacitor is split into its fixed part and its three banks (CA, CA_B1 to CA_B3, CB, CB_B1 to CB_B3), and CI into its fixed part and its bank unit (CI, CI_B2). Every part has columns of its own |
-| Array | The columns of every part lie in pairs about the centre column, and the script chooses the first row of each column so that the part's row centroid lies on the middle row. A part of an odd count has one pair whose columns differ by a unit, placed near the centre, and a second pair, so that its rows can balance |
-| Column orientation | The columns are mirrored about the centre column and alternate on each side. Neighbouring columns face each other with their top plates or with their bottom plates, so a summing node never runs beside the other integrator's output |
+| Parts | Each integrating capacitor is split into its fixed part and its three banks (CA, CA_B1 to CA_B3, CB, CB_B1 to CB_B3), and in biquad 1 CI into its fixed part and its bank unit (CI, CI_B2). Every part has columns of its own |
+| Array | The columns of every part lie in pairs about the centre column, and the script chooses the first row of each column so that the part's row centroid lies as near the middle row as it can. A part of an odd count has one pair whose columns differ by a unit, placed near the centre |
+| Column orientation | The columns at equal distance either side of the centre column are mirror images, so the plate's offset in its cell cancels in each pair. On each side the orientation alternates, so neighbouring columns face each other with their top plates or with their bottom plates, except at the centre. The centre column and its left neighbour are both unmirrored, so there a bottom plate faces a top plate: CF's bottom plate (cf_l) faces CI_B2's top plate (b_r) in biquad 1, and CQ's bottom plate (cq_l) faces CI's top plate (b_r) in biquad 2. A vss strap on metal 4 and a vss strip on metal 5 stand in that gap as in every other |
 | Dummy units | A ring of dummy units surrounds the array, and the unused places of the part-filled columns are dummies too. Both plates of every dummy are tied to vss |
 | Input pair | M1 and M2, four fingers each, interdigitated ABBAABBA between two dummies, with the tail transistor M3 split into five fingers on each side |
 | Current sources | M4 and M5, ten fingers each, ABBAABBAAB in the lower p-channel row and BAABBAABBA in the upper one, between dummies, so that both share one centroid |
-| Folding nodes | fa and fb join their rows inside the OTA on neighbouring tracks of the same length, between two nets that run the whole row (vdd and vbp, or vbn and the tail), with their jumpers side by side |
+| Folding nodes | fa and fb join their rows inside the OTA between vss guard tracks, with their metal 4 jumpers 1 µm either side of a vss line (Phase lines and folding nodes) |
 | Mirror | M10 and M11 side by side between two dummies |
 | Summing nodes | a_vg, b_vg, cf_r, b_r and the bank plates take the top tracks of every channel, above the vss track and with a vss track between each two |
 
-The script prints the centroid of every part against the centre of the array, computed from the placed units with each unit's plate where it lies in its mirrored cell. `make layout` printed:
+The script prints the centroid of every part against the centre of the array, computed from the placed units with each unit's plate where it lies in its mirrored cell. `make layout` at the commit of this section printed:
 
-| Part | Units | x offset (µm) | y offset (µm) |
-|---|---|---|---|
-| CI | 18 | 0.00 | 0.00 |
-| CI_B2 | 1 | -0.73 | 0.00 |
-| CQ | 6 | 0.00 | 0.00 |
-| CF | 25 | -0.35 | 0.00 |
-| CC | 34 | 0.00 | 0.00 |
-| CA | 55 | -0.56 | 0.00 |
-| CA_B1 | 28 | 0.00 | 0.00 |
-| CA_B2 | 29 | -0.52 | 0.00 |
-| CA_B3 | 48 | 0.00 | 0.00 |
-| CB | 77 | -0.32 | 0.00 |
-| CB_B1 | 26 | 0.00 | 0.00 |
-| CB_B2 | 50 | 0.00 | 0.00 |
-| CB_B3 | 62 | 0.00 | 0.00 |
+| Biquad 1 part | Units | x offset (µm) | y offset (µm) | Biquad 2 part | Units | x offset (µm) | y offset (µm) |
+|---|---|---|---|---|---|---|---|
+| CI | 18 | 0.00 | 0.00 | CI | 7 | -0.73 | 0.00 |
+| CI_B2 | 1 | -0.73 | 0.00 | | | | |
+| CQ | 6 | 0.00 | 0.00 | CQ | 11 | -0.78 | 0.00 |
+| CF | 25 | -0.35 | 0.00 | CF | 116 | 0.00 | 0.00 |
+| CC | 34 | 0.00 | 0.00 | CC | 22 | 0.00 | 0.00 |
+| CA | 55 | -0.44 | -0.11 | CA | 81 | -0.38 | +0.64 |
+| CA_B1 | 28 | 0.00 | 0.00 | CA_B1 | 32 | 0.00 | 0.00 |
+| CA_B2 | 29 | -0.52 | +0.40 | CA_B2 | 40 | 0.00 | 0.00 |
+| CA_B3 | 48 | 0.00 | 0.00 | CA_B3 | 65 | -0.38 | +0.45 |
+| CB | 77 | -0.40 | +0.53 | CB | 110 | 0.00 | 0.00 |
+| CB_B1 | 26 | 0.00 | 0.00 | CB_B1 | 49 | -0.31 | +0.12 |
+| CB_B2 | 50 | 0.00 | 0.00 | CB_B2 | 76 | 0.00 | 0.00 |
+| CB_B3 | 62 | 0.00 | 0.00 | CB_B3 | 97 | -0.41 | +0.30 |
 
-Every part lies on the middle row, and every centroid lies within 0.73 µm of the centre of the array, against a unit pitch of 7.9 µm by 5.8 µm. The parts of an odd count (CF, CA_B2, CB, CA) keep the one unit by which their two columns differ, at 7.9 µm to 31.6 µm from the centre. The single unit of CI_B2 sits in the middle of the centre column, and the plate of the kit's unit lies 0.73 µm off the centre of its cell.
+Every centroid lies within 0.78 µm of the centre of the array in x and 0.64 µm in y, against a unit pitch of 7.9 µm by 5.8 µm. The parts of an odd count keep the one unit by which their two columns differ near the centre. Where a part's columns cannot put its row centroid on the middle row, the offset is at most 0.64 µm (CA of biquad 2). The single centre unit of a part in the centre column (CI_B2 in biquad 1, CI in biquad 2) sits 0.73 µm off the centre because the plate of the kit's unit lies 0.73 µm off the centre of its cell.
 
 The mirror M10 and M11 is still drawn as one finger each. An ABBA pair needs two fingers of each. Two 1 µm fingers fall into another model bin than today's 2 µm finger, so the OTA of both biquads would change and every figure of the whole filter would need a new run. Two 2 µm fingers would double the mirror's gate capacitance. Both are changes to the OTA's schematic, which is not part of this layout.
 
@@ -127,36 +182,47 @@ The nets that reach only thin gates are the eight phases, rst, rst_b, pd and the
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/biquad1.toml` (signoff 1.6c) on the layout that `make layout` built from `layout/pbp_biquad1.tcl`, and from the output of that `make layout`. The gain figures are simulations of the extracted layout of biquad 1 at code 0, every bank engaged, with the clock generator and the bias as schematics.
+The figures below come from one run each of `signoff run signoff/biquad1.toml` and `signoff run signoff/biquad2.toml` (signoff 1.6c, 2026-12-25) on the layouts that `make layout` built from the script at commit 9b3bc6c, and from the output of that `make layout`. The gain figures are simulations of the extracted layouts at code 0, every bank engaged, with the clock generator and the bias as schematics.
 
-| Check | Result |
-|---|---|
-| Magic DRC, full rules | 0 errors |
-| KLayout DRC, kit deck | 0 errors |
-| Magic antenna check (`make layout`) | 0 errors |
-| LVS | 541 devices and 26 ports match |
-| Area | 122,662 µm² (656.5 µm × 186.8 µm) |
-| Area of the first drawing of the banks | 111,398 µm² (647.5 µm × 172.0 µm) |
-| Area before the banks | 111,134 µm² (623.7 µm × 178.2 µm) |
-| Extracted wiring capacitance | 7587 fF (6034 fF in the first drawing of the banks) |
-| Wiring of fa and fb, OTA A and OTA B | 97.7 fF and 98.7 fF (154.7 fF and 134.2 fF in the first drawing of the banks) |
-| Planted fault (open CI units) | caught by LVS |
+| Check | Biquad 1 | Biquad 2 |
+|---|---|---|
+| Magic DRC, full rules | 0 errors | 0 errors |
+| KLayout DRC, kit deck | 0 errors | 0 errors |
+| Magic antenna check (`make layout`) | 0 errors | 0 errors |
+| LVS, 26 ports | match, 121 devices and 54 nets after parallel devices are merged | match, 116 devices and 53 nets |
+| Area | 117,203 µm² (577.8 µm × 202.8 µm) | 132,891 µm² (671.7 µm × 197.8 µm) |
+| Extracted wiring capacitance | 7513 fF | 8805 fF |
+| Planted fault (open CI units) | caught by LVS | none planted, as its configuration lists none |
 
-The bench `benches/biquad1.sp` drives biquad 1 alone through 1 kΩ at 100 mV peak and 1.36 kHz, with the bank enables of code 0 driven through 1 kΩ, loaded by the input switches and CI of biquad 2. It takes the gain from the output values at the end of phase 2 over the last two input periods, 7 ms after the reset falls, and subtracts the gain that the capacitor plan predicts from the committed unit counts (+6.953 dB). A run fails when the 1.36 kHz component still moves by more than 0.05 dB between its last two periods.
+The area of biquad 1 was 122,662 µm² (656.5 µm × 186.8 µm) in the drawing of the biquad 1 script before the shared one, 111,398 µm² in the first drawing of the banks and 111,134 µm² before the banks. The shared script takes as many array rows as fit beside the transistor rows (25 in biquad 1, 23 in biquad 2, against 19 before), which made biquad 1 narrower and taller.
 
-| Corner | Gain (dB) | Error against the plan (dB) | Change over the last period (dB) |
-|---|---|---|---|
-| tt, 1.8 V, 27 °C | 6.868 | -0.085 | 0.006 |
-| ss_cold, 1.62 V, 0 °C | 6.883 | -0.070 | 0.006 |
-| ff_hot, 1.98 V, 70 °C | 6.839 | -0.114 | 0.006 |
+### Gain of each biquad alone
 
-The bar is ±0.5 dB at every corner. The first drawing of the banks read -0.085, -0.068 and -0.114 dB, so the shields leave code 0 where it was. The same run reported pbp_biquad1.area_um2 = 122,662 and pbp_biquad1.wiring_fF = 7587. With the schematic in place of the layout, `signoff sim signoff/biquad1.toml biquad1 --corner tt --schematic` read -0.056 dB.
+The bench `benches/biquad1.sp` drives biquad 1 through 1 kΩ at 100 mV peak and 1.36 kHz, with the bank enables of code 0 driven through 1 kΩ, and loads it with the input switches and CI of biquad 2. The bench `benches/biquad2.sp` drives biquad 2 as the filter does. Its source is an OTA of the biquad's own kind as a follower, which is what biquad 1's output OTA is while biquad 2 samples it in phase 1 (CB across it, a feedback factor near one). That follower carries the switches and the CF and CQ plates of biquad 1 and the 30 fF estimated top-level wire of mid, and biquad 2's output carries the 1 pF output load. Both benches take the gain from the output values at the end of phase 2 over the last two input periods, 7 ms after the reset falls, and subtract the gain that the capacitor plan predicts from the committed unit counts (+6.953 dB for biquad 1, -6.909 dB for biquad 2). A run fails when the 1.36 kHz component still moves by more than 0.05 dB between its last two periods. The bar is ±0.5 dB at every corner.
 
-Magic adds 1.74 fF of fringe between the plates of every unit on top of the kit's model, which already holds a perimeter term. It is the same on every unit, so it leaves the ratios unchanged. With the rest of the wiring between the plates of each capacitor, CA and CB carry 2.20 fF a unit, CF, CC and CI 2.17 fF and CQ 2.14 fF.
+| Corner | Biquad 1 gain (dB) | Biquad 1 error (dB) | Biquad 2 gain (dB) | Biquad 2 error (dB) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 6.897 | -0.056 | -6.880 | +0.030 |
+| ss_cold, 1.62 V, 0 °C | 6.901 | -0.052 | -6.452 | +0.457 |
+| ff_hot, 1.98 V, 70 °C | 6.868 | -0.085 | -6.864 | +0.045 |
 
-Every bench of the whole filter that holds pbp_biquad1 simulates its extracted layout, the stability bench included. `benches/stability.py` takes biquad 1 from the netlist that signoff hands it, which is the extracted layout, and opens the OTAs' inverting inputs there for its probes.
+The output moved by at most 0.007 dB over the last period in every run. Each corner is one single-threaded ngspice run at full load of one core, which took 242 to 307 s for biquad 1 and 298 to 311 s for biquad 2 (wall time of the run, with the corners run one after another).
 
-The tune bench was run on the whole filter with this layout by `signoff sim signoff/potbandpass.toml tune --corner tt --at fsel=1,2,3` and the same at ff_hot. The gain error is the transistors' gain at f_k less the model's, and the bar is 0.5 dB.
+Biquad 2 at ss_cold is 0.043 dB inside the bar. Its schematic reads +0.241 dB there and -0.012 dB at tt (`signoff sim signoff/biquad2.toml biquad2 --corner ss_cold --schematic`, and the same at tt), so the slow corner alone moves the gain by about +0.25 dB and the wiring adds +0.22 dB at ss_cold against +0.04 dB at tt. The cause is not settled yet. The OTA's crossing at the slow corners, which is below its budget, is the first suspect, since biquad 2's output OTA carries the heaviest load of the filter. Any drawing that adds load to that output must be checked at ss_cold first.
+
+The drawing before the phase trunks were moved (commit c955bb0, same array) read -0.083, -0.058 and -0.079 dB for biquad 1 and +0.037, +0.464 and +0.047 dB for biquad 2 at tt, ss_cold and ff_hot. The drawing of the biquad 1 script before the shared one read -0.085, -0.070 and -0.114 dB, and with the schematic in place of the layout, `signoff sim signoff/biquad1.toml biquad1 --corner tt --schematic` read -0.056 dB.
+
+Magic adds 1.74 fF of fringe between the plates of every unit on top of the kit's model, which already holds a perimeter term. It is the same on every unit, so it leaves the ratios unchanged.
+
+Every bench of the whole filter that holds pbp_biquad1 simulates its extracted layout, the stability bench included. `benches/stability.py` takes biquad 1 from the netlist that signoff hands it, which is the extracted layout, and opens the OTAs' inverting inputs there for its probes. Biquad 2 has no layout key in the whole-filter configuration yet, so the whole-filter benches still simulate its schematic, which carries no wire load.
+
+### Area against the floorplan's aims
+
+The floorplan of the architecture (Drawn macro) aims at 60,000 µm² for biquad 1 and 130,000 µm² for both biquads. The drawing reaches 117,203 µm² and 250,094 µm², so neither aim is met. The transistors are still rows of single fingers, each in its own guard ring, rather than OTA blocks of multi-finger devices about 75 µm a side. The array still gives each part columns of its own, so 316 of 775 inner places of biquad 1 (40.8%) and 283 of 989 of biquad 2 (28.6%) are dummies, against the aim of under 10%. The routing still runs the channels to trunks beside the rows. The phase couplings and fa to fb meet their aims (Phase lines and folding nodes).
+
+### Earlier tune runs
+
+The tune bench was run on the whole filter with the drawing of the biquad 1 script before the shared one, by `signoff sim signoff/potbandpass.toml tune --corner tt --at fsel=1,2,3` and the same at ff_hot. The gain error is the transistors' gain at f_k less the model's, and the bar is 0.5 dB.
 
 | Run | Code 1 (dB) | Code 2 (dB) | Code 3 (dB) |
 |---|---|---|---|
@@ -165,4 +231,4 @@ The tune bench was run on the whole filter with this layout by `signoff sim sign
 | ff_hot, shielded | 0.105 | 0.119 | 0.153 |
 | tt, schematic of biquad 1 (Real-number model, Results) | 0.029 | 0.027 | 0.031 |
 
-The transistor gains were -0.161, -0.139 and -0.111 dB at tt and -0.180, -0.161 and -0.141 dB at ff_hot, at codes 1 to 3. At tt the shielded layout still reads 0.06 to 0.09 dB below the schematic. A copy of the biquad 1 deck set to code 3 and f_3 at tt puts the rest in the wiring. With every extracted capacitor removed from an earlier shielded drawing, biquad 1 read the schematic's gain within 0.001 dB, and today's layout reads 0.087 dB below it. The tune bench was not run at ss_cold with this layout, and the agreement bench at code 0 was not run again.
+The tune bench has not been run with the drawing of the shared script.
