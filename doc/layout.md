@@ -2,7 +2,9 @@
 
 Both biquads, pbp_biquad1 and pbp_biquad2, are drawn in Magic by one Tcl script, `layout/pbp_biquad.tcl`, which takes the cell name from the environment (CELL). The script places the kit's own device generators (sky130::*_draw) and draws every wire itself, with no router. It reads the parts of each capacitor array (fixed parts and banks) and their unit counts from the planner's netlist, pbp_caps1 or pbp_caps2 in `cells/pbp_caps.spice`, so the two biquads differ only in their arrays and in the CI bank of biquad 1, whose unit and two gates end the bank switch row. The script writes `build/layout/CELL.gds`, which signoff checks against the schematics in `cells/pbp_biquad.spice` and extracts for simulation. The layout is never committed.
 
-![pbp_biquad1, drawn](biquad1_layout.png)
+![pbp_biquad1, drawn by the biquad 1 script before the shared one](biquad1_layout.png)
+
+The picture shows biquad 1 as drawn before the shared script. `make layout-png` on the present drawing gives a picture of 61 kB, above the 60 kB that the picture script allows, so the picture was not replaced.
 
 ## Rebuilding
 
