@@ -17,8 +17,13 @@ RESET_TEST = os.path.join(ROOT, "benches", "logic", "reset_tb.sv")
 KIT_VERILOG = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
 
 OUTPUTS = ("pd", "rst", "rst_b", "clk_en", "clk_gated", "bank1", "bank1_b", "bank2", "bank2_b", "bank3", "bank3_b")
-INSTANCES = (("show_flops", "dut"), ("show_flops_en_high", "dut_en_high"))
-FLIP_FLOP = re.compile(r"\b(sky130_fd_sc_hd__(?:df|edf|sdf|dl)\w*)\s+(\\\S+|\w+)\s*\(")
+INSTANCE = re.compile(r"\b(sky130_fd_sc_hd__\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.DOTALL)
+PIN = re.compile(r"\.(\w+)\s*\(")
+SEQUENTIAL = re.compile(r"udp_(?:dff|dlatch)\$")
+FLOP_NAME = re.compile(r"sky130_fd_sc_hd__(?:s?e?df|s?dl|lpflow_inputisolatch)\w*")
+KIT_MODULE = re.compile(r"^\s*module\s+(\w+)\s*\((.*?)^\s*endmodule", re.MULTILINE | re.DOTALL)
+ASYNC_PINS = ("RESET_B", "SET_B")
+CODES = 4
 
 
 class LogicError(Exception):
@@ -97,44 +102,135 @@ def count_unknowns(text, title):
     return unknown
 
 
+def read_enumeration(text, flops):
+    """Starts, unreset starts and their listing of the en-high enumeration over flops flip-flops."""
+    printed = figure(text, "en_high_flops")
+    if printed != flops:
+        raise LogicError(f"en_high_flops = {printed}, but the netlist has {flops} flip-flops")
+    starts = figure(text, "en_high_starts")
+    if starts != CODES << flops:
+        raise LogicError(f"en_high_starts = {starts}, not {CODES} codes times 2^{flops} states ({CODES << flops})")
+    loads = figure(text, "en_high_load_failures")
+    if loads:
+        raise LogicError(f"{loads} starting states did not read back as loaded, so some flip-flop was not set")
+    unknown = figure(text, "en_high_unknown_samples")
+    if unknown:
+        raise LogicError(f"{unknown} samples of the en-high enumeration read x or z")
+    unreset = figure(text, "en_high_unreset_starts")
+    listed = re.findall(rf"^unreset code ([0-3]) state ([01]{{{flops}}})\s*$", text, re.MULTILINE)
+    if len(listed) != unreset or len(set(listed)) != len(listed):
+        raise LogicError(f"en_high_unreset_starts = {unreset}, but {len(set(listed))} distinct starts are listed")
+    if len(re.findall(r"^unreset ", text, re.MULTILINE)) != len(listed):
+        raise LogicError("an 'unreset' line is garbled")
+    return starts, unreset, listed
+
+
 def read_reset(text):
-    """Unknown outputs with en low and with en high from time 0, sequence failures and checks,
-    and flip-flop count of the reset test."""
+    """Unknown outputs with en low, sequence failures and checks, flip-flop count, and the en-high
+    enumeration's starts and unreset starts."""
     start = read_flops(text, "flip-flops at time 0")
     known = [name for name, state in start.items() if state not in ("x", "z")]
     if known:
         raise LogicError(f"flip-flops {', '.join(known)} are known at time 0, so the test proves nothing")
-    counts = []
-    for title, name in (("outputs with en low", "reset_unknowns"),
-                        ("outputs with en high from time 0", "en_high_unknowns")):
-        unknown = count_unknowns(text, title)
-        printed = figure(text, name)
-        if printed != len(unknown):
-            raise LogicError(f"{name} = {printed}, but {len(unknown)} outputs read x or z under '{title}:'")
-        counts.append(len(unknown))
+    unknown = count_unknowns(text, "outputs with en low")
+    printed = figure(text, "reset_unknowns")
+    if printed != len(unknown):
+        raise LogicError(f"reset_unknowns = {printed}, but {len(unknown)} outputs read x or z under 'outputs with en low:'")
     failures = figure(text, "sequence_failures")
     checks = figure(text, "sequence_checks")
     if checks == 0:
         raise LogicError("the reset test made no sequence check")
     if failure_lines(text) != failures:
         raise LogicError(f"sequence_failures = {failures}, but {failure_lines(text)} FAIL lines")
-    return counts[0], counts[1], failures, checks, len(start)
+    starts, unreset, _ = read_enumeration(text, len(start))
+    return len(unknown), failures, checks, len(start), starts, unreset
 
 
-def flop_listing(netlist_text, source):
-    """Icarus tasks that print the Q of every flip-flop instance of the netlist, one per copy."""
-    flops = FLIP_FLOP.findall(netlist_text)
+def sequential_cells(kit_text):
+    """Kit cells whose functional model holds state, directly or through another cell."""
+    bodies = {}
+    for name, body in KIT_MODULE.findall(kit_text):
+        bodies[name] = bodies.get(name, "") + body
+    found = {name for name, body in bodies.items() if SEQUENTIAL.search(body)}
+    while True:
+        more = {name for name, body in bodies.items() if name not in found
+                and any(re.search(rf"\b{re.escape(cell)}\b", body) for cell in found)}
+        if not more:
+            return found
+        found |= more
+
+
+def instance_path(instance, name, member):
+    return f"{instance}.{name} .{member}" if name.startswith("\\") else f"{instance}.{name}.{member}"
+
+
+def flop_listing(netlist_text, source, sequential):
+    """Icarus tasks that print the Q of every flip-flop of the netlist in the en-low copy, and
+    read and load every one of them in the en-high copy."""
+    flops = []
+    for cell, name, body in INSTANCE.findall(netlist_text):
+        if cell not in sequential:
+            continue
+        pins = PIN.findall(body)
+        if "CLK" not in pins or "D" not in pins or "Q" not in pins:
+            raise LogicError(f"{source}: {cell} {name} has no CLK, D and Q pins, so its state cannot be loaded")
+        flops.append((cell, name, [pin[:-2] for pin in pins if pin in ASYNC_PINS]))
     if not flops:
         raise LogicError(f"{source}: no flip-flop instance")
-    lines = [f"// Generated by benches/logic.py from {source}"]
-    for task, instance in INSTANCES:
-        lines += [f"task {task};", "    begin"]
-        for cell, name in flops:
-            path = f"{instance}.{name} .Q" if name.startswith("\\") else f"{instance}.{name}.Q"
-            label = name.replace("\\", "\\\\").replace('"', '\\"')
-            lines.append(f'        $display("flop {label} {cell} Q = %b", {path});')
-        lines += ["    end", "endtask"]
-    return "\n".join(lines) + "\n", len(flops)
+
+    # check the kit's models against the cell names
+    named = {name for cell, name, _ in INSTANCE.findall(netlist_text) if FLOP_NAME.fullmatch(cell)}
+    listed = {name for _, name, _ in flops}
+    if named != listed:
+        raise LogicError(f"{source}: flip-flops by cell name but not by kit model: "
+                         f"{', '.join(sorted(named - listed)) or 'none'}; by kit model but not by cell name: "
+                         f"{', '.join(sorted(listed - named)) or 'none'}")
+    count = len(flops)
+    lines = [f"// Generated by benches/logic.py from {source}", f"localparam int FLOPS = {count};", ""]
+
+    # print the en-low copy
+    lines += ["task show_flops;", "    begin"]
+    for cell, name, _ in flops:
+        label = name.replace("\\", "\\\\").replace('"', '\\"')
+        lines.append(f'        $display("flop {label} {cell} Q = %b", {instance_path("dut", name, "Q")});')
+    lines += ["    end", "endtask", ""]
+
+    # name each state bit
+    lines += ["task show_flop_order;", "    begin"]
+    for bit, (cell, name, _) in enumerate(flops):
+        label = name.replace("\\", "\\\\").replace('"', '\\"')
+        lines.append(f'        $display("state bit {bit} is flop {label} {cell}");')
+    lines += ["    end", "endtask", ""]
+
+    # read the en-high copy
+    lines += [f"task read_flops_en_high(output logic [{count - 1}:0] state);", "    begin"]
+    for bit, (_, name, _) in enumerate(flops):
+        lines.append(f"        state[{bit}] = {instance_path('dut_en_high', name, 'Q')};")
+    lines += ["    end", "endtask", ""]
+
+    # load the en-high copy
+    # The D and CLK ports share their nets with the rest of the netlist, so a forced D can pull
+    # en low. Each cell's inner reset and set net is held inactive until en is back and settled.
+    lines += [f"task load_flops_en_high(input logic [{count - 1}:0] state);", "    begin"]
+    for _, name, inner in flops:
+        lines += [f"        force {instance_path('dut_en_high', name, net)} = 1'b0;" for net in inner]
+    for _, name, _ in flops:
+        lines.append(f"        force {instance_path('dut_en_high', name, 'CLK')} = 1'b0;")
+    for bit, (_, name, _) in enumerate(flops):
+        path = instance_path("dut_en_high", name, "D")
+        lines.append(f"        if (state[{bit}]) force {path} = 1'b1; else force {path} = 1'b0;")
+    lines.append("        #(LOAD_STEP);")
+    for _, name, _ in flops:
+        lines.append(f"        force {instance_path('dut_en_high', name, 'CLK')} = 1'b1;")
+    lines.append("        #(LOAD_STEP);")
+    for _, name, _ in flops:
+        lines.append(f"        release {instance_path('dut_en_high', name, 'D')};")
+        lines.append(f"        release {instance_path('dut_en_high', name, 'CLK')};")
+    lines.append("        #(LOAD_STEP);")
+    for _, name, inner in flops:
+        lines += [f"        release {instance_path('dut_en_high', name, net)};" for net in inner]
+    lines += ["        #(LOAD_STEP);", "    end", "endtask"]
+    return "\n".join(lines) + "\n", count
 
 
 # simulation
@@ -175,22 +271,27 @@ def run_bench(folder, model):
 
 
 def run_reset(folder, kit):
+    kit_models = need(os.path.join(kit, "sky130_fd_sc_hd.v"))
+    with open(kit_models) as handle:
+        sequential = sequential_cells(handle.read())
     with open(need(NETLIST)) as handle:
-        listing, count = flop_listing(handle.read(), os.path.relpath(NETLIST, ROOT))
+        listing, count = flop_listing(handle.read(), os.path.relpath(NETLIST, ROOT), sequential)
     with open(os.path.join(folder, "reset_flops.vh"), "w") as handle:
         handle.write(listing)
     vvp = os.path.join(folder, "reset_tb.vvp")
     print(f"compiling {os.path.relpath(RESET_TEST, ROOT)} on {os.path.relpath(NETLIST, ROOT)} "
           f"({count} flip-flops) with iverilog", flush=True)
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-I", folder, "-s", "reset_tb", "-o", vvp,
-         need(RESET_TEST), NETLIST, need(os.path.join(kit, "primitives.v")),
-         need(os.path.join(kit, "sky130_fd_sc_hd.v"))], folder, "reset_build.log")
-    print("running reset_tb", flush=True)
+         need(RESET_TEST), NETLIST, need(os.path.join(kit, "primitives.v")), kit_models], folder, "reset_build.log")
+    print(f"running reset_tb, then every start of the {count} flip-flops at every code with en high", flush=True)
     text = run(["vvp", "-n", vvp], folder, "reset_tb.log")
-    unknowns, en_high_unknowns, failures, checks, flops = read_reset(text)
+    unknowns, failures, checks, flops, starts, unreset = read_reset(text)
+    if flops != count:
+        raise LogicError(f"reset_tb printed {flops} flip-flops, the netlist has {count}")
     print(f"  {flops} flip-flops unknown at time 0, {unknowns} outputs x or z after reset, "
-          f"{en_high_unknowns} with en high from time 0, {failures} failures in {checks} sequence checks")
-    return unknowns, en_high_unknowns, failures
+          f"{failures} failures in {checks} sequence checks")
+    print(f"  en high from power-up: {unreset} of {starts} starts never pass through rst")
+    return unknowns, failures, starts, unreset
 
 
 def main(argv=None):
@@ -209,7 +310,7 @@ def main(argv=None):
     # run both simulations
     try:
         bench_failures = run_bench(folder, os.path.abspath(args.model))
-        unknowns, en_high_unknowns, sequence_failures = run_reset(folder, os.path.join(pdk_root, KIT_VERILOG))
+        unknowns, sequence_failures, starts, unreset = run_reset(folder, os.path.join(pdk_root, KIT_VERILOG))
     except LogicError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -220,9 +321,11 @@ def main(argv=None):
     print(f"reset_unknowns = {unknowns}")
 
     # print the en-high case apart
-    # With en high while vdd ramps, the count, rst and the code register stay unknown. en must be
-    # low during the ramp, so these outputs are not part of reset_unknowns.
-    print(f"en_high_unknowns = {en_high_unknowns}")
+    # Starts with rst low and the code already in both the synchroniser and the register run as
+    # the filter does after a reset, so the logic can't tell them apart. en must be low while vdd
+    # ramps, and the figure is held to 0 only as a rule of use.
+    print(f"en_high_starts = {starts}")
+    print(f"en_high_unreset_starts = {unreset}")
     return 0
 
 

@@ -93,24 +93,15 @@ def test_bench_repeated_figure_fails():
 
 
 def test_reset_clean_known_answer():
-    print("reset test with every output known with en low, eight unknown with en high, twelve flip-flops")
-    assert logic.read_reset(case("logic_reset_clean.txt")) == (0, 8, 0, 63, 12)
+    print("reset test with every output known with en low, twelve flip-flops, 128 of 16384 en-high starts unreset")
+    assert logic.read_reset(case("logic_reset_clean.txt")) == (0, 0, 63, 12, 16384, 128)
 
 
 def test_reset_counts_x_and_z_outputs():
     print("rst reads x and rst_b reads z after reset")
     text = case("logic_reset_unknowns.txt")
     assert logic.count_unknowns(text, "outputs with en low") == ["rst", "rst_b"]
-    assert logic.read_reset(text) == (2, 8, 5, 63, 12)
-
-
-def test_reset_en_high_counted_apart():
-    print("the en-high copy lists rst, rst_b and the six bank enables, none of which count in reset_unknowns")
-    text = case("logic_reset_clean.txt")
-    assert logic.count_unknowns(text, "outputs with en high from time 0") == [
-        "rst", "rst_b", "bank1", "bank1_b", "bank2", "bank2_b", "bank3", "bank3_b"]
-    cleared = text.replace("output rst = x", "output rst = 1").replace("en_high_unknowns = 8", "en_high_unknowns = 7")
-    assert logic.read_reset(cleared)[:2] == (0, 7)
+    assert logic.read_reset(text) == (2, 5, 63, 12, 16384, 128)
 
 
 def test_reset_count_must_match_outputs():
@@ -121,14 +112,6 @@ def test_reset_count_must_match_outputs():
         logic.read_reset(case("logic_reset_clean.txt").replace("reset_unknowns = 0", "reset_unknowns = 1"))
 
 
-def test_en_high_count_must_match_outputs():
-    print("en_high_unknowns printed as 0 and as 9 with eight unknown outputs")
-    for printed in (0, 9):
-        with pytest.raises(logic.LogicError, match="8 outputs read x or z under 'outputs with en high"):
-            logic.read_reset(case("logic_reset_clean.txt").replace("en_high_unknowns = 8",
-                                                                   f"en_high_unknowns = {printed}"))
-
-
 def test_reset_garbled_output_fails():
     print("an output that reads '0?'")
     with pytest.raises(logic.LogicError, match="clk_en reads"):
@@ -136,26 +119,24 @@ def test_reset_garbled_output_fails():
 
 
 def test_reset_missing_output_fails():
-    print("clk_gated left out of the en-low listing, then bank3_b out of the en-high listing")
+    print("clk_gated left out of the en-low listing")
     text = case("logic_reset_clean.txt").replace("output clk_gated = 0\n", "", 1)
     with pytest.raises(logic.LogicError, match="clk_gated is printed 0 times"):
-        logic.read_reset(text)
-    text = case("logic_reset_clean.txt").replace("output bank3_b = x\n", "")
-    with pytest.raises(logic.LogicError, match="bank3_b is printed 0 times under 'outputs with en high"):
         logic.read_reset(text)
 
 
 def test_reset_missing_section_fails():
-    print("the en-high copy never printed")
-    text = case("logic_reset_clean.txt").replace("outputs with en high from time 0:", "outputs with en high:")
-    with pytest.raises(logic.LogicError, match="no 'outputs with en high from time 0:' section"):
+    print("the en-low outputs never printed")
+    text = case("logic_reset_clean.txt").replace("outputs with en low:", "outputs:")
+    with pytest.raises(logic.LogicError, match="no 'outputs with en low:' section"):
         logic.read_reset(text)
 
 
 def test_reset_missing_figure_fails():
-    print("reset test cut off before reset_unknowns, then before en_high_unknowns")
+    print("reset test cut off before each of its figures in turn")
     text = case("logic_reset_clean.txt")
-    for line in ("reset_unknowns = 0\n", "en_high_unknowns = 8\n"):
+    for line in ("reset_unknowns = 0\n", "en_high_flops = 12\n", "en_high_starts = 16384\n",
+                 "en_high_load_failures = 0\n", "en_high_unknown_samples = 0\n", "en_high_unreset_starts = 128\n"):
         with pytest.raises(logic.LogicError, match="ended early"):
             logic.read_reset(text.replace(line, ""))
 
@@ -168,26 +149,143 @@ def test_reset_known_flip_flop_at_start_fails():
         logic.read_reset(text)
 
 
-def test_flop_listing_names_every_flip_flop():
-    print("two flip-flops and a latch among gates, one with an escaped name, in both copies")
-    netlist = """
+def test_enumeration_known_answer():
+    print("128 unreset starts listed, all with rst low and the code in the register and both synchroniser stages")
+    starts, unreset, listed = logic.read_enumeration(case("logic_reset_clean.txt"), 12)
+    assert (starts, unreset, len(listed)) == (16384, 128, 128)
+    for code, state in listed:
+        bits = state[::-1]
+        code = int(code)
+        assert bits[3] == "0"
+        for low, high in ((4, 5), (8, 9), (10, 11)):
+            assert int(bits[high] + bits[low], 2) == code
+
+
+def test_enumeration_garbled_figure_fails():
+    print("en_high_unreset_starts followed by text, then below zero")
+    text = case("logic_reset_clean.txt")
+    for garbled in ("en_high_unreset_starts = 128 starts", "en_high_unreset_starts = -128"):
+        with pytest.raises(logic.LogicError, match="not a count"):
+            logic.read_reset(text.replace("en_high_unreset_starts = 128", garbled))
+
+
+def test_enumeration_count_must_match_listing():
+    print("en_high_unreset_starts printed as 127 and 129 with 128 listed, then one listed start garbled")
+    text = case("logic_reset_clean.txt")
+    for printed in (127, 129):
+        with pytest.raises(logic.LogicError, match="128 distinct starts are listed"):
+            logic.read_reset(text.replace("en_high_unreset_starts = 128", f"en_high_unreset_starts = {printed}"))
+    first = next(line for line in text.splitlines() if line.startswith("unreset "))
+    with pytest.raises(logic.LogicError):
+        logic.read_reset(text.replace(first, first.replace("state ", "state x"), 1))
+
+
+@pytest.mark.parametrize("starts", [16383, 8192, 65536, 0])
+def test_enumeration_wrong_total_fails(starts):
+    print(f"en_high_starts = {starts} with twelve flip-flops and four codes")
+    text = case("logic_reset_clean.txt").replace("en_high_starts = 16384", f"en_high_starts = {starts}")
+    with pytest.raises(logic.LogicError, match="not 4 codes times 2\\^12 states \\(16384\\)"):
+        logic.read_reset(text)
+
+
+def test_enumeration_flop_count_must_match():
+    print("en_high_flops = 11 against twelve flip-flops listed at time 0")
+    text = case("logic_reset_clean.txt").replace("en_high_flops = 12", "en_high_flops = 11")
+    with pytest.raises(logic.LogicError, match="en_high_flops = 11, but the netlist has 12"):
+        logic.read_reset(text)
+
+
+def test_enumeration_load_failure_fails():
+    print("three starting states that did not read back as loaded")
+    text = case("logic_reset_clean.txt").replace("en_high_load_failures = 0", "en_high_load_failures = 3")
+    with pytest.raises(logic.LogicError, match="3 starting states did not read back"):
+        logic.read_reset(text)
+
+
+def test_enumeration_unknown_sample_fails():
+    print("one sample of the enumeration that read x")
+    text = case("logic_reset_clean.txt").replace("en_high_unknown_samples = 0", "en_high_unknown_samples = 1")
+    with pytest.raises(logic.LogicError, match="1 samples of the en-high enumeration read x or z"):
+        logic.read_reset(text)
+
+
+NETLIST = """
   sky130_fd_sc_hd__and2_0 _09_ (.A(en), .B(clk), .X(clk_gated));
   sky130_fd_sc_hd__dfrtp_1 _17_ (.CLK(clk_gated), .D(a), .Q(b), .RESET_B(en));
   sky130_fd_sc_hd__dfstp_1 \\rst_reg (.CLK(clk_gated), .D(c), .Q(rst), .SET_B(en));
-  sky130_fd_sc_hd__dlxtp_1 _30_ (.D(d), .GATE(g), .Q(e));
+  sky130_fd_sc_hd__dfxtp_1 _18_ (
+    .CLK(clk_gated),
+    .D(d),
+    .Q(e)
+  );
 """
-    listing, count = logic.flop_listing(netlist, "netlist.v")
+SEQUENTIAL = {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfxtp_1",
+              "sky130_fd_sc_hd__dlxtp_1"}
+
+
+def test_flop_listing_names_every_flip_flop():
+    print("three flip-flops among gates, one with an escaped name, printed, read and loaded")
+    listing, count = logic.flop_listing(NETLIST, "netlist.v", SEQUENTIAL)
     assert count == 3
-    assert "task show_flops;" in listing and "task show_flops_en_high;" in listing
-    for copy in ("dut", "dut_en_high"):
-        assert f", {copy}._17_.Q);" in listing
-        assert f", {copy}.\\rst_reg .Q);" in listing
-        assert f", {copy}._30_.Q);" in listing
-    assert listing.count("$display") == 6
+    assert "localparam int FLOPS = 3;" in listing
+    for task in ("task show_flops;", "task show_flop_order;", "task read_flops_en_high(", "task load_flops_en_high("):
+        assert task in listing
+    assert ", dut._17_.Q);" in listing and ", dut.\\rst_reg .Q);" in listing and ", dut._18_.Q);" in listing
+    assert "state[0] = dut_en_high._17_.Q;" in listing
+    assert "state[1] = dut_en_high.\\rst_reg .Q;" in listing
+    assert "state[2] = dut_en_high._18_.Q;" in listing
+    assert listing.count("$display(\"flop ") == 3
     assert "_09_" not in listing
+
+
+def test_flop_listing_loads_every_flip_flop():
+    print("each flip-flop's D forced to its bit and clocked, its own reset or set held off until the end")
+    listing, _ = logic.flop_listing(NETLIST, "netlist.v", SEQUENTIAL)
+    load = listing[listing.index("task load_flops_en_high("):]
+    assert "if (state[1]) force dut_en_high.\\rst_reg .D = 1'b1; else force dut_en_high.\\rst_reg .D = 1'b0;" in load
+    for name in ("_17_", "_18_"):
+        assert f"force dut_en_high.{name}.CLK = 1'b1;" in load
+        assert f"release dut_en_high.{name}.D;" in load
+    assert "force dut_en_high._17_.RESET = 1'b0;" in load
+    assert "force dut_en_high.\\rst_reg .SET = 1'b0;" in load
+    assert "_18_.RESET" not in load and "_18_.SET" not in load
+    assert load.index("release dut_en_high._17_.D;") < load.index("release dut_en_high._17_.RESET;")
 
 
 def test_flop_listing_without_flip_flops_fails():
     print("a netlist of gates alone")
     with pytest.raises(logic.LogicError, match="no flip-flop"):
-        logic.flop_listing("  sky130_fd_sc_hd__clkinv_1 _08_ (.A(en), .Y(pd));\n", "netlist.v")
+        logic.flop_listing("  sky130_fd_sc_hd__clkinv_1 _08_ (.A(en), .Y(pd));\n", "netlist.v", SEQUENTIAL)
+
+
+def test_flop_listing_missed_flip_flop_fails():
+    print("a flip-flop that the kit's models do not mark as holding state")
+    with pytest.raises(logic.LogicError, match="by cell name but not by kit model: _18_"):
+        logic.flop_listing(NETLIST, "netlist.v", SEQUENTIAL - {"sky130_fd_sc_hd__dfxtp_1"})
+
+
+def test_flop_listing_latch_fails():
+    print("a latch, which has no CLK to load it by")
+    netlist = NETLIST + "  sky130_fd_sc_hd__dlxtp_1 _30_ (.D(d), .GATE(g), .Q(f));\n"
+    with pytest.raises(logic.LogicError, match="_30_ has no CLK"):
+        logic.flop_listing(netlist, "netlist.v", SEQUENTIAL)
+
+
+def test_sequential_cells_from_kit_models():
+    print("a flip-flop, a wrapper around it, a latch and a gate in kit-style models")
+    kit = """
+module sky130_fd_sc_hd__dfrtp_1 (Q, CLK, D, RESET_B);
+    sky130_fd_sc_hd__udp_dff$PR `UNIT_DELAY dff0 (buf_Q, D, CLK, RESET);
+endmodule
+module sky130_fd_sc_hd__dfrtp_2 (Q, CLK, D, RESET_B);
+    sky130_fd_sc_hd__dfrtp_1 base (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+endmodule
+module sky130_fd_sc_hd__dlxtp_1 (Q, D, GATE);
+    sky130_fd_sc_hd__udp_dlatch$P `UNIT_DELAY dlatch0 (buf_Q, D, GATE);
+endmodule
+module sky130_fd_sc_hd__inv_1 (Y, A);
+    not not0 (Y, A);
+endmodule
+"""
+    assert logic.sequential_cells(kit) == {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtp_2",
+                                           "sky130_fd_sc_hd__dlxtp_1"}

@@ -7,7 +7,9 @@ module reset_tb;
     localparam real HALF = PERIOD / 2.0;
     localparam int N_RST = 8;
     localparam real SETTLE = 5.0;
-    localparam int EN_HIGH_PERIODS = 20;
+    localparam int EN_HIGH_PERIODS = 2 * N_RST + 8;
+    localparam real LOAD_STEP = 5.0;
+    localparam int PRINTED_FAILURES = 20;
 
     reg clk = 1'b0;
     reg en;
@@ -15,8 +17,11 @@ module reset_tb;
     wire pd, rst, rst_b, clk_en, clk_gated;
     wire bank1, bank1_b, bank2, bank2_b, bank3, bank3_b;
 
-    // A second copy sees en high from time 0, as if en were high while vdd ramps.
+    // A second copy sees en high from power-up, with its own clock and code, and the
+    // enumeration loads each of its starting states through the flip-flops' own clocks.
     reg en_high = 1'b1;
+    reg clk_high = 1'b0;
+    reg [1:0] fsel_high = 2'd0;
     wire high_pd, high_rst, high_rst_b, high_clk_en, high_clk_gated;
     wire high_bank1, high_bank1_b, high_bank2, high_bank2_b, high_bank3, high_bank3_b;
 
@@ -42,9 +47,9 @@ module reset_tb;
     );
 
     pbp_ctrl dut_en_high (
-        .clk(clk),
+        .clk(clk_high),
         .en(en_high),
-        .fsel(fsel),
+        .fsel(fsel_high),
         .pd(high_pd),
         .rst(high_rst),
         .rst_b(high_rst_b),
@@ -58,7 +63,7 @@ module reset_tb;
         .bank3_b(high_bank3_b)
     );
 
-    // Flip-flop listing of both copies, written from the netlist before each run
+    // Flip-flop listing, reading and loading, written from the netlist before each run
     `include "reset_flops.vh"
 
     always #(HALF) clk = ~clk;
@@ -87,19 +92,72 @@ module reset_tb;
         end
     endtask
 
-    task show_outputs_en_high;
+    // count the en-high starts
+    integer starts = 0;
+    integer unreset_starts = 0;
+    integer load_failures = 0;
+    integer unknown_samples = 0;
+
+    function automatic logic high_outputs_known;
+        high_outputs_known = !$isunknown({high_pd, high_rst, high_rst_b, high_clk_en, high_clk_gated,
+                                          high_bank1, high_bank1_b, high_bank2, high_bank2_b,
+                                          high_bank3, high_bank3_b});
+    endfunction
+
+    // sample the en-high copy once settled
+    task sample_en_high(input integer code, input integer state, input integer period,
+                        inout logic reset_seen);
+        logic [FLOPS-1:0] now;
         begin
-            show_output("pd", high_pd);
-            show_output("rst", high_rst);
-            show_output("rst_b", high_rst_b);
-            show_output("clk_en", high_clk_en);
-            show_output("clk_gated", high_clk_gated);
-            show_output("bank1", high_bank1);
-            show_output("bank1_b", high_bank1_b);
-            show_output("bank2", high_bank2);
-            show_output("bank2_b", high_bank2_b);
-            show_output("bank3", high_bank3);
-            show_output("bank3_b", high_bank3_b);
+            read_flops_en_high(now);
+            if ($isunknown(now) || !high_outputs_known()) begin
+                unknown_samples = unknown_samples + 1;
+                if (unknown_samples <= PRINTED_FAILURES)
+                    $display("UNKNOWN code %0d state %b period %0d: flip-flops %b, rst %b",
+                             code, state[FLOPS-1:0], period, now, high_rst);
+            end
+            if (high_rst === 1'b1)
+                reset_seen = 1'b1;
+        end
+    endtask
+
+    // run every starting state at every code
+    // rst changes only at a rising edge, so one sample per period sees every value it takes.
+    task enumerate_en_high;
+        integer code, state, period;
+        logic [FLOPS-1:0] loaded;
+        logic reset_seen;
+        begin
+            $display("en-high enumeration: %0d flip-flops, %0d codes, %0d periods from each start",
+                     FLOPS, 4, EN_HIGH_PERIODS);
+            show_flop_order;
+            for (code = 0; code < 4; code = code + 1) begin
+                fsel_high = code[1:0];
+                for (state = 0; state < (1 << FLOPS); state = state + 1) begin
+                    load_flops_en_high(state[FLOPS-1:0]);
+                    read_flops_en_high(loaded);
+                    if (loaded !== state[FLOPS-1:0]) begin
+                        load_failures = load_failures + 1;
+                        if (load_failures <= PRINTED_FAILURES)
+                            $display("LOAD code %0d state %b reads back %b", code, state[FLOPS-1:0], loaded);
+                    end
+                    reset_seen = 1'b0;
+                    sample_en_high(code, state, 0, reset_seen);
+                    for (period = 1; period <= EN_HIGH_PERIODS; period = period + 1) begin
+                        #(HALF);
+                        clk_high = 1'b1;
+                        #(SETTLE);
+                        sample_en_high(code, state, period, reset_seen);
+                        #(HALF - SETTLE);
+                        clk_high = 1'b0;
+                    end
+                    starts = starts + 1;
+                    if (!reset_seen) begin
+                        unreset_starts = unreset_starts + 1;
+                        $display("unreset code %0d state %b", code, state[FLOPS-1:0]);
+                    end
+                end
+            end
         end
     endtask
 
@@ -208,20 +266,17 @@ module reset_tb;
         check_level("clk_gated after en falls", clk_gated, 1'b0);
         check_banks("banks after en falls", 3'b111);
 
-        // Show the copy that has had en high from time 0, after at least 20 periods
-        if ($realtime < EN_HIGH_PERIODS * PERIOD)
-            #(EN_HIGH_PERIODS * PERIOD - $realtime);
-        $display("en high for %0.1f periods", $realtime / PERIOD);
-        unknowns = 0;
-        $display("outputs with en high from time 0:");
-        show_outputs_en_high;
-        $display("flip-flops with en high from time 0:");
-        show_flops_en_high;
+        // Enumerate the en-high copy
+        enumerate_en_high;
 
         $display("sequence_checks = %0d", checks);
         $display("sequence_failures = %0d", failures);
         $display("reset_unknowns = %0d", en_low_unknowns);
-        $display("en_high_unknowns = %0d", unknowns);
+        $display("en_high_flops = %0d", FLOPS);
+        $display("en_high_starts = %0d", starts);
+        $display("en_high_load_failures = %0d", load_failures);
+        $display("en_high_unknown_samples = %0d", unknown_samples);
+        $display("en_high_unreset_starts = %0d", unreset_starts);
         $finish;
     end
 

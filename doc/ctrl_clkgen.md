@@ -44,7 +44,9 @@ So rst rises 40 to 60 µs after fsel changes and falls 220 to 240 µs after it, 
 
 ## Power-up
 
-en must be low while vdd ramps. The clears and the set of every flip-flop come from en alone, so with en low the power-up state is defined (pd, rst high, clk_en low, code 0). If en is already high while vdd ramps, the synchronisers fill within two clock periods, but the counter, rst and the code register keep whatever state the ramp left them in. The filter may then run with rst low and an arbitrary code until fsel is changed or en falls once. The reset test shows the case (see Logic bench and reset test).
+en must be low while vdd ramps. The clears and the set of every flip-flop come from en alone, so with en low the power-up state is defined (pd, rst high, clk_en low, code 0).
+
+If en is already high while vdd ramps, the 12 flip-flops start in whatever state the ramp leaves. Most such states still pass through rst, because either rst is already high or a synchroniser stage or the code register differs from fsel, which raises rst within two periods. A start with rst low and the code register and both synchroniser stages already at fsel does not. The filter then runs from integrators that were never emptied, and stays so until fsel changes or en falls once. Such a start equals normal running after a reset, so no change of the logic alone can remove it, and only en low during the ramp avoids it. The reset test enumerates every start and finds 128 of them (see Logic bench and reset test).
 
 ## pbp_ctrl
 
@@ -214,7 +216,11 @@ The gain is the amplitude of a least-squares fit of a sine, a cosine and an offs
 | Changes around the release | 48, fsel moved 0 to N_RST + 3 periods after rst rose on a change, at four of the offsets, each followed by a still stretch |
 | Random walk | 400 steps from a fixed-seed generator, each a change of fsel (75 %), en low for one to four periods (10 %) or a still stretch (15 %), at a random offset |
 
-The reset test `benches/logic/reset_tb.sv` runs the synthesised netlist `build/ctrl/pbp_ctrl.v` in Icarus with the kit's functional models and unit delays, in two copies. The first has en low from time 0 and fsel at code 3. Its outputs are printed after three periods, and any that reads x or z counts in reset_unknowns. It then checks the wake-up sequence, a change to code 2 while running (rst rising at the third edge, the load at the fourth, the release eight periods later) and en falling, and its failures count in bench_failures. The second copy has en high from time 0, as if en were high while vdd ramps, and its outputs after at least 20 periods count in en_high_unknowns. That figure states a rule of use and is not held to 0.
+The reset test `benches/logic/reset_tb.sv` runs the synthesised netlist `build/ctrl/pbp_ctrl.v` in Icarus with the kit's functional models and unit delays, in two copies. The first has en low from time 0 and fsel at code 3. Its outputs are printed after three periods, and any that reads x or z counts in reset_unknowns. It then checks the wake-up sequence, a change to code 2 while running (rst rising at the third edge, the load at the fourth, the release eight periods later) and en falling, and its failures count in bench_failures.
+
+The second copy has en high from power-up, its own clock and its own fsel. For each of the 4 codes, held still, and each of the 4,096 states of the 12 flip-flops, the test loads the state and runs 2·N_RST + 8 (24) clock periods. It samples every flip-flop and output at the start and once per period after the rising edge, which sees every value of rst because rst changes only at that edge. A start whose run never shows rst high counts in en_high_unreset_starts, and the number of starts is printed as en_high_starts. The flip-flops are those of the netlist whose functional model holds state, and they must match the flip-flop and latch cells found by name. `benches/logic.py` writes the listing into `reset_flops.vh` before each run.
+
+Each state is loaded through the flip-flops themselves. D of every flip-flop is forced to its bit and CLK is pulsed, then both are released and every Q is read back. Icarus merges a port with the net outside it, so a forced D also drives that net, and the D of the first enable stage is en itself. The inner reset or set net of each cell is therefore held inactive until en is back high and settled. The run fails when a state does not read back as loaded, when any sample reads x or z, or when en_high_starts is not 4 × 2^12 = 16,384. en_high_unreset_starts states a rule of use, and its row stays a known miss.
 
 | Figure | Value |
 |---|---|
@@ -225,6 +231,6 @@ The reset test `benches/logic/reset_tb.sv` runs the synthesised netlist `build/c
 | Settled gain at code 3, 3.85 kHz | +0.018 dB |
 | Code 0 at 3.85 kHz | -39.72 dB |
 | reset_unknowns | 0 (12 flip-flops unknown at time 0) |
-| en_high_unknowns | 8 (rst, rst_b and the six bank enables, with pd 0, clk_en 1) |
+| en_high_starts, en_high_unreset_starts | 16,384, 128 (32 at each code: rst low, the code register and both synchroniser stages at fsel, with any count and any state of the enable synchroniser) |
 
-These come from `make logic` on the model with the nominal parameters of the committed plan, which took 16 s. A copy of the model whose integrators never update fails all 27 tone checks and passes the rest. The planted fault `tests/faults/ctrl_code_loads_at_wake.patch`, in which a change of fsel while running never raises rst, gives bench_failures = 63,970, `tests/faults/ctrl_reset_count_wraps.patch` gives 11,889, and `tests/faults/ctrl_code_loads_at_release.patch`, in which a load at the last count edge takes priority over the release, gives 614. The bench prints its first 200 failures and counts the rest, and a change that never raises rst ends its wait after five periods.
+These come from `make logic` on the model with the nominal parameters of the committed plan, which took 24 s with the Verilator build. The reset test took 9 s of it, 7 s of which is the enumeration in vvp. A copy of the netlist whose rst flip-flop is never set by the clock (D of the dfstp_1 tied to 0, so only en low sets rst) gives en_high_unreset_starts = 8,192, every start with rst low, and 14 sequence failures. With the flip-flop cell left out of the kit models' list, the run stops because the flip-flops found by name and by model differ. A copy of the model whose integrators never update fails all 27 tone checks and passes the rest. The planted fault `tests/faults/ctrl_code_loads_at_wake.patch`, in which a change of fsel while running never raises rst, gives bench_failures = 63,970, `tests/faults/ctrl_reset_count_wraps.patch` gives 11,889, and `tests/faults/ctrl_code_loads_at_release.patch`, in which a load at the last count edge takes priority over the release, gives 614. The bench prints its first 200 failures and counts the rest, and a change that never raises rst ends its wait after five periods.
