@@ -110,7 +110,11 @@ The script walks back from each output edge through the cells that drive it. At 
 
 At ff_hot the Liberty gives the inverter of pd a negative rise delay (-0.025 ns) for the slow input edge, and the script takes 1 ps, the least that XSPICE accepts. Taking the later of the clock and the clear or preset arc delays the edges that en falling causes by at most 0.15 ns (clk_en at tt), which is negligible against the 20 µs period.
 
-d_cosim holds every output at 0 through the operating point and until Icarus first reports. pd, rst, bank1, bank2 and bank3 therefore leave the wrapper inverted and are inverted back in the subcircuit, so the filter starts in power-down (pd, rst and the bank enables high, their inverses, clk_en and clk_gated low) from t = 0. ngspice then prints two warnings that an output was scheduled with an impossible delay, when Icarus reports its first values at the first time step. They change no output. Some edges also print that the XSPICE time is behind the co-simulation by less than 1 ps, because a flip-flop of the functional model switches 1 ps after its clock. Neither message counts as an error.
+d_cosim holds every output at 0 through the operating point and until Icarus first reports. pd, rst, bank1, bank2 and bank3 therefore leave the wrapper inverted and are inverted back in the subcircuit, so the filter starts in power-down (pd, rst and the bank enables high, their inverses, clk_en and clk_gated low) from t = 0.
+
+Every run prints two warnings that an output was scheduled with an impossible delay, at the first time step (0.1 ns). They are harmless, and you can ignore them. d_cosim in ngspice 45 passes the inputs to Icarus at t = 0 but runs it only once the first time step has been accepted. Icarus then settles the netlist from its initial x and reports twice: at 0 ps, with most outputs still x, and at 1 ps, after the unit delays of the functional models, with all eleven at 0. d_cosim can't schedule these reports about 100 ps in the past, so it warns and schedules each 1 ps after the current time. ngspice cuts the step that carries the first report back to the breakpoint that d_cosim sets, which discards that report. The second equals the zeros held since the operating point, so no output changes. The event record (eprint) of the eleven d_cosim outputs shows this in `benches/wake.sp` cut to 0.2 ms at tt, run on the deck that `signoff sim signoff/potbandpass.toml wake --corner tt` writes (12 s): the first entry after t = 0 is pd falling as en rises at 53 µs. A probe module under d_cosim whose first output is 1 at 0 ps and 0 from 1 ps, and whose second is 1 from 0 ps, shows the same at a 1 ns first step. The first output never leaves 0, and the second rises 1 ps after the step. So every value that Icarus settles to at t = 0 reaches the pins one time step late, which is harmless only because no output of the wrapper is high in power-down. Keep it so when you add an output.
+
+Some edges also print that the XSPICE time is behind the co-simulation by less than 1 ps, because a flip-flop of the functional model switches 1 ps after its clock. Neither message counts as an error.
 
 Two things are left out. The output bridges drive from ideal levels, so pbp_ctrl's own supply current and the charge into its output loads do not flow in vdd. The supply bench therefore misses the pbp_ctrl share, 0.008 µA at tt in `benches/clkgen_check.sp`, and the charge into the clock input of pbp_clkgen, under 1 nA, which is less than 0.1 % of the 12 µA limit. The bridges also drive against ground, so vss must be the ground node, which it is in every bench.
 
