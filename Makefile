@@ -12,11 +12,11 @@ CTRL := build/ctrl/pbp_ctrl.spice
 COSIM := build/ctrl/pbp_ctrl_cosim.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists ctrl cosim layout capplan typ corners crossings mismatch test pytest signoff clean
+.PHONY: all build netlists ctrl cosim layout merged capplan typ corners crossings mismatch test pytest signoff clean
 
 all: build
 
-build: netlists ctrl cosim layout
+build: netlists ctrl cosim layout merged
 
 # leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -61,6 +61,16 @@ build/layout/pbp_bias.gds: layout/pbp_bias.tcl layout/paint.tcl layout/antenna.t
 
 build/layout/pbp_clkgen.gds: layout/pbp_clkgen.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh
 	sh scripts/draw_layout.sh pbp_clkgen $<
+
+# extract each drawn cell and merge its parallel devices, the netlist that every bench simulates
+# The merged netlist keeps every wiring capacitance and each device's nf, and cuts the
+# transient's CPU time by about a quarter (doc/runtime.md).
+MERGED := $(DRAWN:%=build/merged/%.spice)
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.py $(NETLISTS)
+	signoff extract signoff/$(patsubst pbp_%,%,$*).toml -D merged= --out build/merged/$*.work --to build/merged/$*.magic $*
+	$(PYTHON) scripts/merge_fingers.py build/merged/$*.magic/$*.spice $@
 
 # picture of biquad 1 for the documents, drawn by KLayout
 .PHONY: layout-png
