@@ -124,11 +124,25 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# The short configurations run beside the whole filter's, one core each, and their logs are
+# printed when the whole filter's run has ended.
+SHORT_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff:
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; jobs=""; status=0; \
+	for config in $(SHORT_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config in the background, log in build/logs/$$name.log"; \
+	  signoff run -j 1 $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do \
+	  name=$${job#*:}; \
+	  if wait $${job%%:*}; then result="exit 0"; else result="failed"; status=1; fi; \
+	  echo "signoff run signoff/$$name.toml: $$result"; \
+	  cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec
