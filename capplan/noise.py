@@ -42,13 +42,24 @@ def injection_variance(switched_ratios, c_integrator, temperature_c):
     return 2.0 * kt * float(np.sum(switched_ratios)) / c_integrator
 
 
-def switched_ratios(capacitors):
-    """Return {"A1": [kF], "B1": [kC, kI, kQ], ...} for the integrators."""
+def switched_ratios(capacitors, idle=None):
+    """Return {"A1": [kF], "B1": [kC, kI, kQ], ...} for the integrators.
+
+    idle {biquad: {capacitor: F}} holds disengaged bank units that still hold charge on a
+    capacitor's switched plate. Each adds its own ratio to the integrator that the capacitor
+    feeds, as noise without signal.
+    """
+    idle = idle or {}
     out = {}
     for name in INTEGRATORS:
         kind, biquad = name[0], int(name[1])
         c = capacitors[biquad]
+        extra = idle.get(biquad, {})
+        unknown = set(extra) - set(c)
+        if unknown:
+            raise ValueError(f"idle units of unknown capacitors {sorted(unknown)} in biquad {biquad}")
         out[name] = [c[j] / c["C" + kind] for j in SWITCHED[kind]]
+        out[name] += [extra[j] / c["C" + kind] for j in SWITCHED[kind] if extra.get(j)]
     return out
 
 
@@ -65,21 +76,21 @@ def sampled_density(variance, gain, period=PERIOD):
     return 2 * period * np.abs(gain) ** 2 * variance
 
 
-def ktc_density(capacitors, f_hz, temperature_c, period=PERIOD):
+def ktc_density(capacitors, f_hz, temperature_c, period=PERIOD, idle=None):
     """Return {integrator: one-sided output density in V^2/Hz} of equation (9).
 
     Each term is 2 T |G_i|^2 sum_j k_ij 2kT / C_i (see sampled_density);
     capacitors are in farads.
     """
     gains = transfers(capacitors, f_hz, period)
-    ratios = switched_ratios(capacitors)
+    ratios = switched_ratios(capacitors, idle)
     return {name: sampled_density(
                 injection_variance(ratios[name], integrating(capacitors, name), temperature_c),
                 gains["G_" + name], period)
             for name in INTEGRATORS}
 
 
-def ota_density(capacitors, f_hz, input_density, period=PERIOD):
+def ota_density(capacitors, f_hz, input_density, period=PERIOD, idle=None):
     """Return {integrator: output density in V^2/Hz} of the OTA input noise.
 
     input_density is the OTA input noise in V^2/Hz (one-sided, as .noise
@@ -94,7 +105,7 @@ def ota_density(capacitors, f_hz, input_density, period=PERIOD):
     if len(input_density) != len(INTEGRATORS):
         raise ValueError("input_density needs one entry per OTA (A1, B1, A2, B2)")
     gains = transfers(capacitors, f_hz, period)
-    ratios = switched_ratios(capacitors)
+    ratios = switched_ratios(capacitors, idle)
     z1 = np.exp(-2j * np.pi * f_hz * period)
     out = {}
     for name, density in zip(INTEGRATORS, input_density):
@@ -128,19 +139,19 @@ def _band_estimate(densities, capacitors, f_hz, period, centre_hz):
     return NoiseEstimate(mean_square, per_integrator, np.sqrt(mean_square) / gain, gain)
 
 
-def ktc_noise(capacitors, temperature_c, band_hz=BAND_HZ, period=PERIOD, centre_hz=CENTRE_HZ):
+def ktc_noise(capacitors, temperature_c, band_hz=BAND_HZ, period=PERIOD, centre_hz=CENTRE_HZ, idle=None):
     """Return the crossing-point NoiseEstimate for capacitors in farads.
 
     The input-referred figure is sqrt(in-band mean square) / |H(centre_hz)|.
     Pass capacitances measured at a corner to get that corner's figure.
     """
     f_hz = np.linspace(*band_hz, BAND_POINTS)
-    densities = ktc_density(capacitors, f_hz, temperature_c, period)
+    densities = ktc_density(capacitors, f_hz, temperature_c, period, idle)
     return _band_estimate(densities, capacitors, f_hz, period, centre_hz)
 
 
-def ota_noise(capacitors, input_density, band_hz=BAND_HZ, period=PERIOD, centre_hz=CENTRE_HZ):
+def ota_noise(capacitors, input_density, band_hz=BAND_HZ, period=PERIOD, centre_hz=CENTRE_HZ, idle=None):
     """Return the NoiseEstimate of the OTAs' own noise (see ota_density)."""
     f_hz = np.linspace(*band_hz, BAND_POINTS)
-    densities = ota_density(capacitors, f_hz, input_density, period)
+    densities = ota_density(capacitors, f_hz, input_density, period, idle)
     return _band_estimate(densities, capacitors, f_hz, period, centre_hz)
