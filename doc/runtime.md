@@ -93,8 +93,8 @@ depends strongly on what runs beside it, and a figure taken among other jobs is 
 
 Run X2 merges the parallel fingers of each transistor of the extracted biquad 1 into one instance
 with the summed width and junction areas (55 instances in place of 130), keeping every wiring
-capacitance. It cut the CPU time by a quarter and moved the gain by 0.0001 dB. It was not adopted,
-because the sign-off run simulates Magic's own extraction and run X already meets the budget.
+capacitance. It cut the CPU time by a quarter and moved the gain by 0.0001 dB. It was adopted
+later, with the unit capacitors merged too (Merged extractions, below).
 
 ## With the capacitor banks
 
@@ -123,6 +123,28 @@ therefore not met with certainty, and the item stands in signoff/pending. Device
 0.017 dB, so it was dropped. On 1 ms of the same deck, leaving out the 444 dummy units of the array
 (both plates on vss) saved 6 % of the CPU time (35.7 s against 38.0 s), so a compacter array would
 also be a faster one.
+
+### Merged extractions
+
+Every drawn leaf is now simulated from its extraction with the parallel devices merged
+(`make merged`, `scripts/merge_fingers.py`). Fingers of one transistor with equal width become
+one instance with nf set to their count and the summed width, junction areas and perimeters.
+Unit capacitors between the same two nets become one instance with m and mf set to their count.
+Shorted dummies are dropped, and every wiring capacitance is kept. For biquad 1 this leaves 95
+instances in place of 1,067 devices (460 shorted dummy units dropped). Each configuration signs
+off the merged netlist through its `extracted` key, so LVS compares it with the schematic and
+the pex check compares its capacitance with Magic's.
+
+| Run | Biquad 1 | Simulated | CPU (s) | Time points |
+|---|---|---|---|---|
+| W1 | Magic's extraction | 1 ms | 56.5 | 8,013 written |
+| W2 | merged | 1 ms | 39.4 | 8,034 written |
+
+Both runs take the deck that `signoff sim signoff/potbandpass.toml gain --corner tt` wrote with
+biquad 1 extracted and the other leaves as schematics, cut to 1 ms, and ran side by side with
+two other ngspice jobs on the machine. The merged netlist saved 30 % of the CPU time. At the end
+of each of the last 34 clock periods, where the gain bench samples, v(out) of the two runs
+differs by at most 6.5 µV on a 32.6 mV swing.
 
 ### CI with the banks
 
