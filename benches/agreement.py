@@ -53,6 +53,8 @@ def main():
     skirts = corner in SKIRT_CORNERS
 
     try:
+        decks.require_extracted(netlist, decks.DRAWN_BIQUADS)
+
         # model parameters from this corner's block simulations
         print("agreement: model parameters at the corner", flush=True)
         _, params_path = model.corner_parameters(folder)

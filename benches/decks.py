@@ -16,6 +16,10 @@ class DeckError(Exception):
     pass
 
 
+# biquads that the whole-filter command benches must receive extracted
+DRAWN_BIQUADS = ("pbp_biquad1",)
+
+
 def code_from_environment(environment=None):
     """The centre-frequency code of this run, from SIGNOFF_FSEL (0 when unset).
 
@@ -49,6 +53,36 @@ def subckt_body(text, name):
                     return lines[start:stop + 1]
             raise DeckError(f"subcircuit {name} has no .ends")
     raise DeckError(f"subcircuit {name} is not defined")
+
+
+def require_extracted(path, names):
+    """Stop unless the netlist at path defines each named cell flat and extracted.
+
+    An extraction holds only kit devices (every X line a sky130_fd_pr__ cell) and at least one
+    wiring capacitor. A schematic biquad holds OTA and switch instances, so it fails here.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DeckError(f"cannot read the netlist {path}: {error}") from None
+    for name in names:
+        body = subckt_body(text, name)
+        devices = capacitors = 0
+        for line in body[1:-1]:
+            words = line.split()
+            if not words or words[0].startswith(("*", "+")):
+                continue
+            if words[0][0] in "xX":
+                model = [word for word in words[1:] if "=" not in word][-1]
+                if not model.lower().startswith("sky130_fd_pr__"):
+                    raise DeckError(f"{name} in {path} is not an extraction: {words[0]} is a {model}")
+                devices += 1
+            elif words[0][0] in "cC":
+                capacitors += 1
+        if devices == 0 or capacitors == 0:
+            raise DeckError(f"{name} in {path} is not an extraction: {devices} kit devices, "
+                            f"{capacitors} wiring capacitors")
 
 
 def strip_subckts(text, names):

@@ -109,6 +109,7 @@ def main():
         return 1
 
     try:
+        decks.require_extracted(netlist, decks.DRAWN_BIQUADS)
         code = decks.code_from_environment()
         centre = codes.centre_hz(code)
         print(f"tune: code {code}, {centre:.2f} Hz at {AMPLITUDE_V * 1e3:g} mV peak, "

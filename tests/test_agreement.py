@@ -67,3 +67,15 @@ def test_bench_needs_its_corner(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert agreement.main() == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_bench_stops_on_a_schematic_biquad(monkeypatch, capsys, tmp_path):
+    print("agreement given a netlist whose biquad 1 is the schematic")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pbp_biquad1 vdd vss in out\nxota vdd vss in out pbp_ota\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(netlist)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    assert agreement.main() == 1
+    assert "pbp_biquad1" in capsys.readouterr().err
+    assert not (tmp_path / "params").exists()

@@ -115,3 +115,40 @@ def test_code_from_environment(text, code):
 def test_code_from_environment_fails(text):
     with pytest.raises(decks.DeckError, match="not a code 0 to 3"):
         decks.code_from_environment({"SIGNOFF_FSEL": text})
+
+
+EXTRACTED = """* pbp_biquad1, extracted by the project
+.subckt pbp_biquad1 vdd vss in out
+X0 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 nf=2
+X1 in out sky130_fd_pr__cap_mim_m3_1 l=4 w=4 m=4 mf=4
+Cw0 in out 1.2e-15
+.ends
+.subckt pbp_biquad2 vdd vss in out
+xota vdd vss in out pbp_ota
+xcaps in out pbp_caps2
+.ends
+.subckt pbp_biquad3 vdd vss in out
+X0 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_extracted_cells_pass_and_schematics_stop(tmp_path):
+    print("an extracted biquad passes, a schematic one and one without wiring stop")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    decks.require_extracted(str(path), ["pbp_biquad1"])
+    with pytest.raises(decks.DeckError, match="pbp_biquad2 .* not an extraction: xota is a pbp_ota"):
+        decks.require_extracted(str(path), ["pbp_biquad1", "pbp_biquad2"])
+    with pytest.raises(decks.DeckError, match="1 kit devices, 0 wiring capacitors"):
+        decks.require_extracted(str(path), ["pbp_biquad3"])
+
+
+def test_extracted_cell_missing_or_netlist_unreadable_stops(tmp_path):
+    print("a cell that the netlist lacks, then a netlist that does not exist")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    with pytest.raises(decks.DeckError, match="pbp_clkgen is not defined"):
+        decks.require_extracted(str(path), ["pbp_clkgen"])
+    with pytest.raises(decks.DeckError, match="cannot read the netlist"):
+        decks.require_extracted(str(tmp_path / "none.spice"), ["pbp_biquad1"])

@@ -118,3 +118,14 @@ def test_gain_error_in_both_orders():
     assert tune.gain_error_db(-0.15, 0.35) == pytest.approx(0.5)
     with pytest.raises(tune.TuneError):
         tune.gain_error_db(float("nan"), 0.0)
+
+
+def test_bench_stops_on_a_schematic_biquad(monkeypatch, capsys, tmp_path):
+    print("tune given a netlist whose biquad 1 is the schematic")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pbp_biquad1 vdd vss in out\nxota vdd vss in out pbp_ota\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(netlist)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    assert tune.main() == 1
+    assert "pbp_biquad1" in capsys.readouterr().err
