@@ -50,8 +50,11 @@ logic. You need not stop it.
 
 When en falls, the macro powers down at once. A runt phase at that moment is harmless.
 
-You must hold en low while vdd ramps up. The control logic has no power-on reset of its own, so
-with en high from power-up its counter and reset flip-flops start in an unknown state.
+You must hold en low while vdd ramps up. The control logic has no power-on reset of its own, and
+with en high from power-up its flip-flops start in whatever state the ramp leaves. Of the 4,096
+starting states at each code, 32 hold rst low with the code register and its synchroniser
+already at fsel. The filter then runs at once from integrators that were never emptied, and no
+change of the logic can tell that state from normal running.
 
 ### Code changes
 
