@@ -38,13 +38,11 @@ rbank3_b bank_b_src bank3_b 1k
 xclkgen vdd 0 clk_gated clk_en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b pbp_clkgen
 xbias vdd 0 iref pd vbn vbcn vbp vbcp pbp_bias
 
-* load: two extracted biquads in cascade, as in the filter
-* Biquad 2 has no layout yet, so the extraction of biquad 1 stands in for it. Both use the
-* same switches on the phase lines.
+* load: both extracted biquads in cascade, as in the filter
 xbq1 vdd 0 vcm in mid p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
 + bank1 bank1_b bank2 bank2_b bank3 bank3_b pbp_biquad1
 xbq2 vdd 0 vcm mid out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
-+ bank1 bank1_b bank2 bank2_b bank3 bank3_b pbp_biquad1
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b pbp_biquad2
 cout out 0 1p
 
 * top-level phase lines between the generator and the biquads, at the filter's estimate

@@ -17,7 +17,7 @@ class DeckError(Exception):
 
 
 # biquads that the whole-filter command benches must receive extracted
-DRAWN_BIQUADS = ("pbp_biquad1",)
+DRAWN_BIQUADS = ("pbp_biquad1", "pbp_biquad2")
 
 
 def code_from_environment(environment=None):

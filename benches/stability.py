@@ -19,7 +19,8 @@ INVERTING_INPUTS = [
     ("b_vg", "b_inn", "xcore_xota_b_fb", "xcore_xota_b_tail"),
 ]
 
-SCHEMATIC_PROBE = """* biquad 1 schematic, inverting inputs opened, with the estimated wire loads
+SCHEMATIC_PROBES = {
+    1: """* biquad 1 schematic, inverting inputs opened, with the estimated wire loads
 .subckt stab_biquad1 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
 + vbn vbcn vbp vbcp bank1 bank1_b bank2 bank2_b bank3 bank3_b a_vg a_inn va b_vg b_inn
 xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
@@ -30,9 +31,22 @@ xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1
 xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 ci_b2
 + pbp_caps1
 xs_ci_b2 ci_b2 ci_l bank2 bank2_b vdd vss pbp_tgate
-xs_ci_p2 ci_b2 vcm bank2_b bank2 vdd vss pbp_tgate
+xs_ci_p2 ci_b2 b_r bank2_b bank2 vdd vss pbp_tgate
 .ends stab_biquad1
-"""
+""",
+    2: """* biquad 2 schematic, inverting inputs opened, with the estimated wire loads
+.subckt stab_biquad2 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
++ vbn vbcn vbp vbcp bank1 bank1_b bank2 bank2_b bank3 bank3_b a_vg a_inn va b_vg b_inn
+xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
++ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_core
+xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
++ pbp_biquad_wires
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
++ pbp_caps2
+.ends stab_biquad2
+""",
+}
 
 
 class StabilityError(Exception):
@@ -54,8 +68,8 @@ def is_transistor(words):
     return len(words) >= 6 and words[0][:1].lower() == "x" and "fet" in words[5].lower()
 
 
-def probe_extracted(lines):
-    """The flat extracted biquad 1 as stab_biquad1, its OTAs' inverting inputs on their own ports.
+def probe_extracted(lines, biquad=1):
+    """The flat extracted biquad as stab_biquad<n>, its OTAs' inverting inputs on their own ports.
 
     Every transistor whose gate is a summing node must be a finger of that OTA's inverting input,
     between the pair's drain and the tail. Those gates move to the new net, so that a probe can
@@ -64,7 +78,7 @@ def probe_extracted(lines):
     lines = join_continuations(lines)
     header = lines[0].split()
     if len(header) < 2 or header[0].lower() != ".subckt":
-        raise StabilityError("the extracted biquad 1 does not start with .subckt")
+        raise StabilityError(f"the extracted biquad {biquad} does not start with .subckt")
     ports = header[2:]
     body = lines[1:-1]
     nets = set()
@@ -72,10 +86,10 @@ def probe_extracted(lines):
         nets.update(line.split()[1:5])
     for port in ("a_vg", "va", "b_vg"):
         if port in ports or port not in nets:
-            raise StabilityError(f"net {port} is not an inner net of the extracted biquad 1")
+            raise StabilityError(f"net {port} is not an inner net of the extracted biquad {biquad}")
     for _, new, _, _ in INVERTING_INPUTS:
         if new in nets or new in ports:
-            raise StabilityError(f"net {new} already exists in the extracted biquad 1")
+            raise StabilityError(f"net {new} already exists in the extracted biquad {biquad}")
 
     moved = {new: 0 for _, new, _, _ in INVERTING_INPUTS}
     rewritten = []
@@ -95,22 +109,22 @@ def probe_extracted(lines):
     if 0 in counts or len(counts) != 1:
         raise StabilityError(f"inverting-input fingers found: {moved}; both OTAs need the same nonzero count")
     if not any("cap_mim" in line for line in rewritten):
-        raise StabilityError("the extracted biquad 1 holds no MIM capacitor")
+        raise StabilityError(f"the extracted biquad {biquad} holds no MIM capacitor")
 
     ports = ports + [port for port in PROBE_PORTS if port not in ports]
-    out = [f"* biquad 1 extracted, inverting inputs opened ({counts.pop()} fingers each)",
-           ".subckt stab_biquad1 " + " ".join(ports)]
-    return "\n".join(out + rewritten + [".ends stab_biquad1"]) + "\n"
+    out = [f"* biquad {biquad} extracted, inverting inputs opened ({counts.pop()} fingers each)",
+           f".subckt stab_biquad{biquad} " + " ".join(ports)]
+    return "\n".join(out + rewritten + [f".ends stab_biquad{biquad}"]) + "\n"
 
 
-def probe_biquad1(netlist_text):
-    """stab_biquad1 from whichever biquad 1 the netlist holds, extracted or schematic."""
-    lines = decks.subckt_body(netlist_text, "pbp_biquad1")
+def probe_biquad(netlist_text, biquad=1):
+    """stab_biquad<n> from whichever biquad the netlist holds, extracted or schematic."""
+    lines = decks.subckt_body(netlist_text, f"pbp_biquad{biquad}")
     if any(is_transistor(line.split()) for line in join_continuations(lines)):
-        return probe_extracted(lines)
+        return probe_extracted(lines, biquad)
     if not any("pbp_biquad_core" in line for line in lines):
-        raise StabilityError("biquad 1 holds neither transistors nor pbp_biquad_core")
-    return SCHEMATIC_PROBE
+        raise StabilityError(f"biquad {biquad} holds neither transistors nor pbp_biquad_core")
+    return SCHEMATIC_PROBES[biquad]
 
 
 def code_deck(deck, code):
@@ -156,8 +170,11 @@ def main():
 
     try:
         with open(netlist) as handle:
-            probe = probe_biquad1(handle.read())
-        print(probe.splitlines()[0], flush=True)
+            text = handle.read()
+        probes = [probe_biquad(text, biquad) for biquad in (1, 2)]
+        for probe in probes:
+            print(probe.splitlines()[0], flush=True)
+        probe = "".join(probes)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(decks.SPICEINIT)
 

@@ -15,18 +15,6 @@ vbank3_b bank3_b 0 {stab_code <= 0 ? 0 : vdd}
 
 .include cells/pbp_biquad.spice
 
-* biquad 2 core with its own bias, loop probes between a_vg/a_inn and b_vg/b_inn
-.subckt stab_core vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b
-+ a_vg a_inn b_vg b_inn va cf_r cf_l b_r cc_l ci_l cq_l bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
-iref vdd iref 100n
-xbias vdd vss iref vss vbn vbcn vbp vbcp pbp_bias
-xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b vss vbn vbcn vbp vbcp
-+ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_core
-xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_wires
-ldc_a a_vg va 1e9
-ldc_b b_vg out 1e9
-.ends stab_core
-
 * first biquad with its own bias, loaded by the input switch and CI of the second
 .subckt stab_bq1 vdd vss vcm p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
 + bank1 bank1_b bank2 bank2_b bank3 bank3_b
@@ -45,12 +33,15 @@ xnext vcm vcm vcm vcm vcm vcm next_r vcm next_ci vcm vcm vcm vcm vcm vcm vcm pbp
 cw_mid out vss 30f
 .ends stab_bq1
 
-* second biquad, loaded by the filter output
+* second biquad with its own bias, loaded by the filter output
 .subckt stab_bq2 vdd vss vcm p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
 + bank1 bank1_b bank2 bank2_b bank3 bank3_b
-xcore vdd vss vcm vcm out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b a_vg a_in b_vg b_in
-+ va cf_r cf_l b_r cc_l ci_l cq_l bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 stab_core
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_caps2
+iref vdd iref 100n
+xbias vdd vss iref vss vbn vbcn vbp vbcp pbp_bias
+xbiquad vdd vss vcm vcm out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b vss vbn vbcn vbp vbcp
++ bank1 bank1_b bank2 bank2_b bank3 bank3_b a_vg a_in va b_vg b_in stab_biquad2
+ldc_a a_vg va 1e9
+ldc_b b_vg out 1e9
 cload out vss 1p
 .ends stab_bq2
 

@@ -1,4 +1,4 @@
-"""Loop probes of the stability bench on the extracted biquad 1."""
+"""Loop probes of the stability bench on the extracted biquads."""
 
 import os
 import sys
@@ -27,8 +27,8 @@ C0 a_vg vss 1.2e-15
 """
 
 
-def probe(text=EXTRACTED):
-    return stability.probe_biquad1(text)
+def probe(text=EXTRACTED, biquad=1):
+    return stability.probe_biquad(text, biquad)
 
 
 def device(text, name):
@@ -93,6 +93,22 @@ xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l pbp_caps1
     text = probe(schematic)
     assert "pbp_biquad_core" in text
     assert "a_vg a_inn va cf_r cf_l b_vg b_inn" in text
+
+
+def test_biquad_2_probe_takes_its_own_subcircuit():
+    print("biquad 2 extracted and as schematic, each probed under its own name")
+    both = EXTRACTED + EXTRACTED.replace("pbp_biquad1", "pbp_biquad2")
+    first, second = probe(both, 1), probe(both, 2)
+    assert first.splitlines()[1].split()[1] == "stab_biquad1" and "(2 fingers each)" in first
+    assert second.rstrip().endswith(".ends stab_biquad2")
+    with pytest.raises(stability.StabilityError):
+        probe(EXTRACTED.replace("pbp_biquad1", "pbp_biquad2").replace("X3 xcore_xota_a_tail a_vg", "X3 xcore_xota_a_tail vss"), 2)
+    schematic = """.subckt pbp_biquad2 vdd vss
+xcore vdd vss pbp_biquad_core
+.ends pbp_biquad2
+"""
+    text = probe(schematic, 2)
+    assert "pbp_caps2" in text and ".subckt stab_biquad2" in text and "pbp_caps1" not in text
 
 
 LOG = """pm_int_a1 = 8.684900e+01
