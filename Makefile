@@ -75,10 +75,15 @@ build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.py $(NETLISTS)
 	signoff extract signoff/$(patsubst pbp_%,%,$*).toml -D merged= --out build/merged/$*.work --to build/merged/$*.magic $*
 	$(PYTHON) scripts/merge_fingers.py build/merged/$*.magic/$*.spice $@
 
-# picture of biquad 1 for the documents, drawn by KLayout
+# pictures of the drawn cells for the documents, drawn by KLayout
 .PHONY: layout-png
 layout-png: layout
-	$(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/pbp_biquad1.gds --out doc/biquad1_layout.png
+	for cell in pbp_biquad1 pbp_biquad2; do \
+	  $(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/$${cell#pbp_}_layout.png || exit 1; \
+	done
+	for cell in pbp_clkgen pbp_bias; do \
+	  $(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/$${cell#pbp_}_layout.png --width 900 || exit 1; \
+	done
 
 # datasheet and its curves, from the records of the last sign-off run of each configuration
 SIGNOFF_RUN ?= build/signoff/potbandpass

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout picture of biquad 1"""
+"""Layout picture of a drawn cell"""
 
 import argparse
 import os
@@ -16,6 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description="Render a GDS file to a PNG picture with KLayout.")
     parser.add_argument("--gds", default="build/layout/pbp_biquad1.gds")
     parser.add_argument("--out", default="doc/biquad1_layout.png")
+    parser.add_argument("--width", type=int, default=WIDTH, help="picture width in pixels")
     args = parser.parse_args()
 
     try:
@@ -50,12 +51,12 @@ def main():
 
     # keep the picture's shape that of the cell
     box = layout.top_cell().dbbox()
-    height = max(1, round(WIDTH * box.height() / box.width()))
+    height = max(1, round(args.width * box.height() / box.width()))
     view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
-    view.save_image_with_options(args.out, WIDTH, height, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(args.out, args.width, height, 0, 0, 0, db.DBox(), False)
 
     size = os.path.getsize(args.out)
-    print(f"layout_png: {args.out}, {WIDTH} x {height} pixels, {size // 1024} kB", flush=True)
+    print(f"layout_png: {args.out}, {args.width} x {height} pixels, {size // 1024} kB", flush=True)
     if size > LIMIT_BYTES:
         print(f"layout_png: {args.out} is larger than {LIMIT_BYTES // 1000} kB", file=sys.stderr)
         return 1
