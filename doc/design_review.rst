@@ -230,3 +230,84 @@ Repairs found at the review of the last landing
    * - ``doc/layout.md`` said the stability bench used the schematic biquad 1.
      - Corrected: it uses the extracted one.
      - Read in ``doc/layout.md``.
+
+Review of the programmable centre frequency as built, and of the drawn macro
+----------------------------------------------------------------------------
+
+The landing with the capacitor banks was cloned on its own and its CI run whole, and the plan of
+the drawn macro was reviewed against it. The findings below were fixed or, where a row says so,
+stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - Q1
+     - The logic bench never changed fsel near the edge where rst falls, so a register that loads
+       at that edge passed it (0 failures in 406,644 checks).
+     - high
+     - The bench changes fsel at every clock period from the rise of rst to two periods past its
+       fall, at four phase offsets (48 changes), and runs a 400-step random walk of fsel and en
+       from a fixed seed against the same rules. A still fsel must end with rst low and the
+       banks at fsel.
+     - The logic_bench row. The planted fault ctrl_code_loads_at_release, in which the release
+       takes priority over a load at the last count edge, gives 614 failures.
+   * - Q2
+     - The retune row passed a dead filter, an output that never engaged and a register that
+       landed on code 1.
+     - high
+     - The measurement fails the run unless the tone before the change is at least 90 mV and the
+       tone in the last millisecond lies within 3 dB of code 0's planned rejection of the
+       3.85 kHz tone (39.7 dB, code 1 gives 31.1 dB).
+     - Known-answer tests of the measurement with the five failing records
+       (``tests/test_measure.py``). The retune_settle row at every corner (tt: 102.9 mV before the
+       change, 39.78 dB after it).
+   * - Q3
+     - The en-high reset case counted the X pessimism of the simulator, not the real fault.
+     - medium
+     - The reset test enumerates in two-state logic every starting state of the 12 flip-flops at
+       every code with en high: 128 of the 16,384 starts never pass through rst, because rst
+       starts low with the register and its synchroniser already at fsel. These states equal
+       normal running, so no change of the logic removes them, and en must be low while vdd
+       ramps, as the datasheet states.
+     - The logic_en_high row, a listed known miss in ``signoff/pending``.
+   * - Q8
+     - Four statements of ``doc/layout.md`` contradicted the drawing, and the model's guard
+       against bank changes while rst was low never fired on a same-edge change and was never
+       reported.
+     - low
+     - The statements were rewritten with the compact biquad script. The guard was dropped from
+       the model, and the logic bench checks the rule on every edge.
+     - ``doc/layout.md``. The logic_bench row.
+   * - Q10
+     - The CI1 code unit, disengaged at codes 2 and 3, was parked at vcm on its signal-side plate
+       only, so it sampled kT/C onto b_r, and the noise bench counted only engaged units.
+     - low
+     - A disengaged unit's plate is shorted to b_r and holds no charge. The noise bench reads the
+       biquads' netlist at the code, counts every bank unit whose plates the closed bank gates do
+       not join, and adds an idle unit's kT/C to its integrator as noise without signal (with the
+       parked unit, code 3 read 81.26 µV at tt against 81.09 µV without it).
+     - The tune_noise rows at codes 1 to 3. ``tests/test_noise_bench.py``.
+   * - D1
+     - With every leaf drawn, the whole filter's run alone would take about 34 minutes of wall
+       time on 8 cores, and the other configurations ran after it.
+     - high
+     - Every leaf is simulated from its extraction with the parallel devices merged (30 % less
+       CPU time on 1 ms, 6.5 µV apart at the sampled output). The agreement bench runs its 12 ms
+       skirt transient only at tt. The clock generator's bench runs from sources for ten periods.
+       The short configurations run beside the whole filter's.
+     - ``doc/runtime.md``, and the CI wall time on a clean clone.
+   * - D4
+     - A layout key reaches the command benches only through their cell lists, which named
+       biquad 1 alone, so tune, agreement and stability would keep biquad 2 as a schematic.
+     - high
+     - tune, agreement and stability list pbp_biquad2. tune.py and agreement.py stop unless the
+       netlist defines both biquads flat and extracted. The stability bench probes both extracted
+       biquads, biquad 2 with its 1 pF output load.
+     - The tune_agreement rows at codes 1 to 3 and the stability row. ``tests/test_decks.py``,
+       ``tests/test_tune.py`` and ``tests/test_agreement.py``.

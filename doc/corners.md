@@ -148,33 +148,6 @@ ff_hot_rchigh is the crossing at which a block comes nearest its limit or furthe
 
 The whole filter runs its cells as the project configuration sets them. The last line that signoff printed for it names the cells that ran as schematic, and a drawn block that it does not name ran from its extracted layout.
 
-### Attempts at the OTA crossover
-
-With the capacitor banks in, the slowest integrating loop crosses at 281, 260 and 238 kHz at ss_cold_hv, ff_hot_lv and ff_hot_rchigh, below the 300 kHz that the architecture budgets for the OTA. Three changes of the OTA and its bias were tried in schematic form. None brings every loop to 300 kHz at every crossing and code while the phase margin stays at 60 degrees or more, so pbp_ota and pbp_bias are unchanged and the row stays pending.
-
-Every figure below comes from the stability bench, run at one crossing at a time with `signoff sim build/crossings/crossings.toml stability --corner CROSSING --samples 0 -j 1`, and from the supply bench with `signoff sim build/crossings/crossings.toml supply --corner CORNER --samples 0 -j 1` at tt and at ss_cold, the corner of the highest supply current. The runs finished between 2026-12-24 23:51 UTC and 2026-12-25 00:35 UTC. The stability bench measures each loop at code 0 and again at code 3. In both benches biquad 1 runs from its extracted layout, and pbp_bias, biquad 2 and the OTAs of biquad 2 run from the schematic. A change of the bias therefore reaches all four OTAs, but a change inside pbp_ota reaches only the OTAs of biquad 2, because the drawn OTAs of biquad 1 keep their drawn sizes. For attempts 2 and 3 the table gives both the bench figure (every loop) and the loops of biquad 2, which show the changed OTA.
-
-| Run | ss_cold_hv | ff_hot_lv | ss_cold_rclow | ff_hot_rchigh | Worst phase margin | Supply at tt / ss_cold |
-|---|---|---|---|---|---|---|
-| As committed, every loop | 281.4 / 222.7 | 260.1 / 201.9 | 337.5 / 262.5 | 238.4 / 181.5 | 70.3 deg (ss_cold_rclow) | 9.10 / 9.37 µA |
-| Attempt 1, every loop | 341.8 / 270.5 | 314.0 / 243.8 | 423.4 / 332.2 | 287.7 / 219.9 | 69.0 deg (ss_cold_rclow) | 11.23 / 11.61 µA |
-| Attempt 2, every loop | 341.8 / 270.5 | 314.0 / 243.8 | 423.4 / 332.2 | 287.7 / 227.7 | 57.1 deg (ss_cold_rclow) | 11.23 / 11.61 µA |
-| Attempt 2, loops of biquad 2 | 638.2 / 471.4 | 558.8 / 419.8 | 1121 / 1090 | 415.6 / 314.2 | 57.1 deg (ss_cold_rclow) | |
-| Attempt 3, every loop | 341.8 / 270.5 | 314.0 / 243.8 | 423.4 / 332.2 | 287.7 / 227.7 | 60.6 deg (ss_cold_rclow) | 11.23 / 11.61 µA |
-| Attempt 3, loops of biquad 2 | 572.5 / 420.4 | 505.5 / 376.6 | 1024 / 989.2 | 381.1 / 286.1 | 60.6 deg (ss_cold_rclow) | |
-
-Each crossing gives the slowest integrating loop at code 0 and at code 3, in kHz. The figures are schematic figures with the extracted biquad 1. The supply limit is 12 µA at tt.
-
-The loop crosses at about β·gm/(2π·C_L). β is CA over the whole capacitance of the summing node, and C_L is C1 plus the switched capacitors on the output plus CA in series with the rest of the summing node. Code 3 keeps only the fixed part of CA, so β is lowest there, and A of biquad 2, whose CA of 81 units faces 116 units of CF, is the slowest loop at code 3. The input pair runs in weak inversion at 0.5 µA a side, so gm is close to Id/(n·UT) and falls by about a fifth from 0 C to 70 C, and the high MIM corner adds load. The hardest case is therefore code 3 at ff_hot_rchigh, where the loop has to rise by 65%. The phase margin is lowest in hold and reset, where the OTA drives little more than C1 and the mirror pole near 2 MHz adds its lag.
-
-**Attempt 1, bias current.** A pair in weak inversion keeps its gm/Id as its current rises, and the mirror and cascode poles rise with the current, so every crossover should scale with the current at an unchanged phase margin. The supply row had 2.9 µA to spare at tt, which allows about 36% more in the four OTAs. M2 of pbp_bias went from 4 to 5 fingers of 1/4, so 500 nA flows into the vbp diode, which keeps its 4 fingers. Every vbp and vbn finger then carries 125 nA, M4 and M6 carry 250 nA, and each OTA draws 2.5 µA. The slowest loop rose by 21 to 25% at every crossing and the phase margin fell by about a degree. The slowest loop reached 287.7 kHz at code 0 and 219.9 kHz at code 3 at ff_hot_rchigh, with the supply at 11.23 µA at tt. Current alone falls short, because code 3 needs 65% more gm and the supply limit allows about a third once the bias branches are counted.
-
-**Attempt 2, C1 at 0.52 pF.** C1 is a large part of C_L in the integrating phase. Fitting attempts 1 and 2 gives about 1.7 pF of load besides C1 for A of biquad 2 at code 3 at ff_hot_rchigh, so C1 was reduced with the bias of attempt 1 kept. C1 of pbp_ota went from 27 × 27 µm (1.48 pF) to 16 × 16 µm (0.52 pF). Every loop of biquad 2 then crossed at 300 kHz or more at every crossing and code (314.2 kHz at code 3 at ff_hot_rchigh). In hold and reset, however, OTA A of biquad 2 crossed at 2.9 MHz instead of 1.55 MHz at ss_cold_rclow, and its phase margin fell to 57.1 degrees there, 58.8 degrees at ff_hot_lv and 58.9 degrees at ss_cold_hv. The bench figure stayed at 287.7 and 227.7 kHz, set by the drawn biquad 1.
-
-**Attempt 3, C1 at 0.74 pF.** Between attempts 1 and 2 the phase margin at ss_cold_rclow reaches 60 degrees near 0.72 pF of C1, while 300 kHz at code 3 at ff_hot_rchigh needs 0.63 pF or less. C1 was set at 19 × 19 µm (0.74 pF), just above that point, with the bias of attempt 1. The phase margin held at 60.6 degrees at ss_cold_rclow, but the slowest loop of biquad 2 crossed at 286.1 kHz at code 3 at ff_hot_rchigh, 5% short.
-
-The phase margin sets its limit on C1 at the cold crossings and the crossover sets its limit at the hot ones, and at 2.5 µA an OTA leaves no C1 between them. The supply has 0.77 µA left after attempt 1. A vbp diode of 3 fingers would give 133 nA a finger, and scaling attempts 1 and 3 puts that with C1 at 0.74 pF near 302 kHz, 60.2 degrees and 11.8 µA at tt, each within 2% of its limit. That combination was not run. Each of the three changes also needs the drawn OTAs of biquad 1 and the drawn bias generator to follow before the bench can show it on every loop. More current lowers the white noise of the pair and leaves the flicker noise of the mirror and sources, referred to the input, as it was, and C1 does not enter the OTA's noise density, so the noise row should hold. The noise bench was not rerun.
-
 ### Printed by each run
 
 `signoff sim build/crossings/crossings.toml stability --corner ss_cold_hv -j 1 --out build/crossings/runs/stability.ss_cold_hv` (exit 0, finished 2026-12-24 05:01 UTC)

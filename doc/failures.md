@@ -119,7 +119,7 @@ each rising clk edge, over whole input periods.
 - `signoff sim CONFIG gain --corner X` also runs the eight samples of the gain_mismatch row unless
   `--samples 0` is given. The scripts pass it for single runs.
 - With the capacitor banks in, loop A of biquad 2 crosses at 181.5 kHz at code 3 at ff_hot_rchigh.
-  Three attempts (Corner runs, Cross corners) raised the OTA current by 25% through pbp_bias and
+  Three attempts (OTA and bias generator, Attempts at the crossover) raised the OTA current by 25% through pbp_bias and
   then cut C1 to 0.52 pF and to 0.74 pF. The current alone gave 219.9 kHz. Below about 0.72 pF of
   C1 OTA A of biquad 2 loses its phase margin in hold and reset at the cold crossings (57.1
   degrees at 0.52 pF), and at 0.74 pF the loop stays at 286.1 kHz. No attempt was kept, and the
