@@ -161,6 +161,40 @@ for biquad 1 and SIGNOFF OPEN for the whole filter (the known miss logic_en_high
 planted fault caught). It took 33.5 minutes of wall time and 11,747 s (196 minutes) of CPU time,
 so about 98 minutes on 2 cores. The spec check took 1417 s and the faults 290 s.
 
+## With every leaf drawn
+
+Every whole-filter bench now simulates biquad 1, biquad 2, the clock generator and the bias
+generator from their merged extractions (233 transistors in all, with 1,605 wiring capacitors).
+The table gives the CPU time of `signoff sim CONFIG BENCH --corner tt --samples 0`, the whole
+command, for one run of each bench at tt, run with three or four other simulations on the
+machine. The figures are those of the extracted leaves, before the compact biquad drawing.
+
+| Configuration | Bench | Runs in a sign-off | Simulated | CPU at tt (s) | Figure at tt |
+|---|---|---|---|---|---|
+| potbandpass | gain | 3 corners and 8 mismatch samples | 8.95 ms | 421 | gain_db +0.0391 |
+| potbandpass | thd | tt | 8.95 ms | 385 | thd_db -40.38 (stretch row, missed as expected) |
+| potbandpass | tune | codes 1 to 3 at 3 corners | code 1: 6.38 ms, with the model | 315 | code 1: tune_gain -0.0477 dB, tune_agreement 0.026 dB |
+| potbandpass | retune | 3 corners | 7.5 ms | 318 | retune_settle 0.0768 ms |
+| potbandpass | agreement | 3 corners, the 12 ms skirt run at tt only | the gain deck and 12 ms, with the model | 876 | gain_error 0.0192 dB, 600 Hz 0.0645 dB, 3 kHz 0.0034 dB |
+| potbandpass | wake | 3 corners | 3.5 ms | 152 | wake_bias 13.85 µs, wake_output 0.0268 ms |
+| potbandpass | supply | 3 corners | 1.55 ms | 89 | supply 9.19 µA |
+| potbandpass | ctrl_sequence | 3 corners | 0.32 ms, kit cells at transistor level | 405 | pulse_errors 0 |
+| potbandpass | stability | 3 corners | AC, codes 0 and 3 | 100 | pm_deg 75.5, ugbw_khz 212 |
+| potbandpass | noise | 4 codes at 3 corners | AC and .noise | 4 | code 3: 81.09 µV |
+| biquad1 | biquad1 | 3 corners | 8.7 ms | 181 | biquad1_gain -0.0837 dB |
+| biquad2 | biquad2 | 3 corners | 8.7 ms | 176 | biquad2_gain +0.0371 dB |
+| clkgen | clkgen | 3 corners | 10 periods | 76 | clkgen_nonoverlap 160.0 ns |
+
+The biquad benches took about 7 minutes each at tt on Magic's own extraction of biquad 1 and now
+take 3. A 10 ms transient of the gain deck at tt with every leaf extracted took 424 s of CPU time
+(run V1, the deck of `signoff sim ... gain --corner tt --samples 0` stretched to 10 ms, beside
+one other simulation and three jobs of the project's other work), against the 5-minute budget.
+In 1 ms of that deck the matrix load, the evaluation of the 233 transistors, took 23.0 s of
+35.2 s, over 8,688 accepted and 1,695 rejected time points with 39,214 iterations. About 100 of
+the 176 time points of each clock period fall within 50 ns of a clock edge, where the phases and
+the event-driven logic switch. The same 1 ms with the clock generator as a schematic took 39.5 s,
+so the drawn clock generator costs no time. The runtime_10ms row stays open with these figures.
+
 ## What was tried and dropped
 
 Shorter runs of 2 ms, each from the deck of the first event-driven run, compare the clock edges,
