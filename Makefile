@@ -12,11 +12,11 @@ CTRL := build/ctrl/pbp_ctrl.spice
 COSIM := build/ctrl/pbp_ctrl_cosim.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists ctrl cosim layout capplan typ corners crossings mismatch test pytest signoff clean
+.PHONY: all build netlists ctrl cosim layout merged capplan typ corners crossings mismatch test pytest signoff clean
 
 all: build
 
-build: netlists ctrl cosim layout
+build: netlists ctrl cosim layout merged
 
 # leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -65,10 +65,25 @@ build/layout/pbp_bias.gds: layout/pbp_bias.tcl layout/paint.tcl layout/antenna.t
 build/layout/pbp_clkgen.gds: layout/pbp_clkgen.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh
 	sh scripts/draw_layout.sh pbp_clkgen $<
 
-# picture of biquad 1 for the documents, drawn by KLayout
+# extract each drawn cell and merge its parallel devices, the netlist that every bench simulates
+# The merged netlist keeps every wiring capacitance and each device's nf, and cuts the
+# transient's CPU time by about a quarter (doc/runtime.md).
+MERGED := $(DRAWN:%=build/merged/%.spice)
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.py $(NETLISTS)
+	signoff extract signoff/$(patsubst pbp_%,%,$*).toml -D merged= --out build/merged/$*.work --to build/merged/$*.magic $*
+	$(PYTHON) scripts/merge_fingers.py build/merged/$*.magic/$*.spice $@
+
+# pictures of the drawn cells for the documents, drawn by KLayout
 .PHONY: layout-png
 layout-png: layout
-	$(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/pbp_biquad1.gds --out doc/biquad1_layout.png
+	for cell in pbp_biquad1 pbp_biquad2; do \
+	  $(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/$${cell#pbp_}_layout.png || exit 1; \
+	done
+	for cell in pbp_clkgen pbp_bias; do \
+	  $(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/$${cell#pbp_}_layout.png --width 900 || exit 1; \
+	done
 
 # datasheet and its curves, from the records of the last sign-off run of each configuration
 SIGNOFF_RUN ?= build/signoff/potbandpass
@@ -117,11 +132,25 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# The short configurations run beside the whole filter's, one core each, and their logs are
+# printed when the whole filter's run has ended.
+SHORT_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff:
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; jobs=""; status=0; \
+	for config in $(SHORT_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config in the background, log in build/logs/$$name.log"; \
+	  signoff run -j 1 $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do \
+	  name=$${job#*:}; \
+	  if wait $${job%%:*}; then result="exit 0"; else result="failed"; status=1; fi; \
+	  echo "signoff run signoff/$$name.toml: $$result"; \
+	  cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec
