@@ -79,7 +79,7 @@ build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.py $(NETLISTS)
 .PHONY: layout-png
 layout-png: layout
 	for cell in pbp_biquad1 pbp_biquad2; do \
-	  $(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/$${cell#pbp_}_layout.png || exit 1; \
+	  $(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/$${cell#pbp_}_layout.png --width 1000 || exit 1; \
 	done
 	for cell in pbp_clkgen pbp_bias; do \
 	  $(or $(PYTHON_EXE),python3) scripts/layout_png.py --gds build/layout/$$cell.gds --out doc/$${cell#pbp_}_layout.png --width 900 || exit 1; \

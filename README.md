@@ -51,9 +51,8 @@ code register only while the integrators are shorted, and shorts them again for 
 the output settles after a code change as it does after en rises (doc/ctrl_clkgen.md).
 
 Both biquads are drawn in Magic by one script (`make layout`, doc/layout.md), and each is
-signed off alone on its extracted layout. Every whole-filter bench simulates the extracted
-biquad 1. Biquad 2 is still simulated there as its schematic, which no longer carries estimated
-wire loads.
+signed off alone on its extracted layout. Every whole-filter bench simulates both extracted
+biquads.
 
 ## Results
 

@@ -2,9 +2,9 @@
 
 Both biquads, pbp_biquad1 and pbp_biquad2, are drawn in Magic by one Tcl script, `layout/pbp_biquad.tcl`, which takes the cell name from the environment (CELL). The script places the kit's own device generators (sky130::*_draw) and draws every wire itself, with no router. It reads the parts of each capacitor array (fixed parts and banks) and their unit counts from the planner's netlist, pbp_caps1 or pbp_caps2 in `cells/pbp_caps.spice`, so the two biquads differ only in their arrays and in the CI bank of biquad 1, whose unit and two gates end the bank switch row. The script writes `build/layout/CELL.gds`, which signoff checks against the schematics in `cells/pbp_biquad.spice` and extracts for simulation. The layout is never committed.
 
-![pbp_biquad1, drawn by the biquad 1 script before the shared one](biquad1_layout.png)
+![pbp_biquad1, drawn](biquad1_layout.png)
 
-The picture shows biquad 1 as drawn before the shared script. `make layout-png` on the present drawing gives a picture of 61 kB, above the 60 kB that the picture script allows, so the picture was not replaced.
+![pbp_biquad2, drawn](biquad2_layout.png)
 
 ## Rebuilding
 
@@ -29,7 +29,7 @@ For each biquad the script prints, and `make layout` shows:
 
 The couplings come from a capacitance-only extraction that the script runs after writing the GDS, with the inner nets labelled for it. The labels are added after the GDS is written, so the sign-off reads only the port labels.
 
-`signoff extract signoff/biquad1.toml pbp_biquad1` (or biquad2 and pbp_biquad2) matches a layout against its schematic in seconds and writes the extracted netlist to `build/extracted/CELL.spice`. `signoff run signoff/biquad1.toml` and `signoff run signoff/biquad2.toml` run the whole check: Magic DRC with the full rules, the kit's KLayout deck, LVS, capacitance extraction, the biquad's bench at three corners and, for biquad 1, the planted layout fault. `make layout-png` redraws the picture above from the GDS of biquad 1.
+`signoff extract signoff/biquad1.toml pbp_biquad1` (or biquad2 and pbp_biquad2) matches a layout against its schematic in seconds and writes the extracted netlist to `build/extracted/CELL.spice`. `signoff run signoff/biquad1.toml` and `signoff run signoff/biquad2.toml` run the whole check: Magic DRC with the full rules, the kit's KLayout deck, LVS, capacitance extraction, the biquad's bench at three corners and, for biquad 1, the planted layout fault. `make layout-png` redraws the pictures above from the GDS, 1000 pixels wide so that each stays under the 60 kB that the picture script allows.
 
 ## Floorplan
 
@@ -184,7 +184,7 @@ The nets that reach only thin gates are the eight phases, rst, rst_b, pd and the
 
 ## Results
 
-The figures below come from one run each of `signoff run signoff/biquad1.toml` and `signoff run signoff/biquad2.toml` (signoff 1.6c, 2026-12-25) on the layouts that `make layout` built from the script at commit 9b3bc6c, and from the output of that `make layout`. The gain figures are simulations of the extracted layouts at code 0, every bank engaged, with the clock generator and the bias as schematics.
+The figures below come from one run each of `signoff run -j 1 signoff/biquad1.toml` and `signoff run -j 1 signoff/biquad2.toml` (signoff 1.6c, 2026-12-25) on the layouts that `make layout` built from the script at commit 9b3bc6c, and from the output of that `make layout`. The gain figures are simulations of the extracted layouts with their parallel devices merged (`make merged`), at code 0, every bank engaged, with the clock generator and the bias as schematics.
 
 | Check | Biquad 1 | Biquad 2 |
 |---|---|---|
@@ -205,18 +205,18 @@ The bench `benches/biquad1.sp` drives biquad 1 through 1 kΩ at 100 mV peak and 
 | Corner | Biquad 1 gain (dB) | Biquad 1 error (dB) | Biquad 2 gain (dB) | Biquad 2 error (dB) |
 |---|---|---|---|---|
 | tt, 1.8 V, 27 °C | 6.897 | -0.056 | -6.880 | +0.030 |
-| ss_cold, 1.62 V, 0 °C | 6.901 | -0.052 | -6.452 | +0.457 |
-| ff_hot, 1.98 V, 70 °C | 6.868 | -0.085 | -6.864 | +0.045 |
+| ss_cold, 1.62 V, 0 °C | 6.901 | -0.052 | -6.506 | +0.403 |
+| ff_hot, 1.98 V, 70 °C | 6.867 | -0.086 | -6.862 | +0.047 |
 
-The output moved by at most 0.007 dB over the last period in every run. Each corner is one single-threaded ngspice run at full load of one core, which took 242 to 307 s for biquad 1 and 298 to 311 s for biquad 2 (wall time of the run, with the corners run one after another).
+The output moved by at most 0.007 dB over the last period in every run. Each corner is one single-threaded ngspice run at full load of one core, which took 136 to 172 s for biquad 1 and 145 to 164 s for biquad 2 (wall time of the run, with the corners run one after another). The same benches on the unmerged extractions took 242 to 307 s and 298 to 311 s.
 
-Biquad 2 at ss_cold is 0.043 dB inside the bar. Its schematic reads +0.241 dB there and -0.012 dB at tt (`signoff sim signoff/biquad2.toml biquad2 --corner ss_cold --schematic`, and the same at tt), so the slow corner alone moves the gain by about +0.25 dB and the wiring adds +0.22 dB at ss_cold against +0.04 dB at tt. The cause is not settled yet. The OTA's crossing at the slow corners, which is below its budget, is the first suspect, since biquad 2's output OTA carries the heaviest load of the filter. Any drawing that adds load to that output must be checked at ss_cold first.
+Biquad 2 at ss_cold is 0.097 dB inside the bar, and 0.043 dB inside on the unmerged extraction, which read +0.457 dB. Its schematic reads +0.241 dB there and -0.012 dB at tt (`signoff sim signoff/biquad2.toml biquad2 --corner ss_cold --schematic`, and the same at tt), so the slow corner alone moves the gain by about +0.25 dB and the wiring adds +0.16 to +0.22 dB at ss_cold against +0.04 dB at tt. The excess follows the speed of the OTAs. A copy of the ss_cold deck of the unmerged run, with the extracted layout and run by hand with ngspice, read +0.150 dB with the bias reference doubled to 200 nA (which speeds every OTA, the source follower included) and +0.446 dB with the 1 pF output load cut to 1 fF. So the output load is not the cause, and the slow OTA crossing at the slow corners (OTA and bias generator, Attempts at the crossover) is the likely one. Any drawing that adds wiring to biquad 2's OTAs must be checked at ss_cold first.
 
-The drawing before the phase trunks were moved (commit c955bb0, same array) read -0.083, -0.058 and -0.079 dB for biquad 1 and +0.037, +0.464 and +0.047 dB for biquad 2 at tt, ss_cold and ff_hot. The drawing of the biquad 1 script before the shared one read -0.085, -0.070 and -0.114 dB, and with the schematic in place of the layout, `signoff sim signoff/biquad1.toml biquad1 --corner tt --schematic` read -0.056 dB.
+On unmerged extractions, the drawing before the phase trunks were moved (commit c955bb0, same array) read -0.083, -0.058 and -0.079 dB for biquad 1 and +0.037, +0.464 and +0.047 dB for biquad 2 at tt, ss_cold and ff_hot. The drawing of the biquad 1 script before the shared one read -0.085, -0.070 and -0.114 dB, and with the schematic in place of the layout, `signoff sim signoff/biquad1.toml biquad1 --corner tt --schematic` read -0.056 dB.
 
 Magic adds 1.74 fF of fringe between the plates of every unit on top of the kit's model, which already holds a perimeter term. It is the same on every unit, so it leaves the ratios unchanged.
 
-Every bench of the whole filter that holds pbp_biquad1 simulates its extracted layout, the stability bench included. `benches/stability.py` takes biquad 1 from the netlist that signoff hands it, which is the extracted layout, and opens the OTAs' inverting inputs there for its probes. Biquad 2 has no layout key in the whole-filter configuration yet, so the whole-filter benches still simulate its schematic, which carries no wire load.
+Every bench of the whole filter simulates both biquads from their extracted layouts, with parallel devices merged, the stability bench included.
 
 ### Area against the floorplan's aims
 
