@@ -86,11 +86,11 @@ layout-png: layout
 	done
 
 # datasheet and its curves, from the records of the last sign-off run of each configuration
-SIGNOFF_RUN ?= build/signoff/potbandpass
-BIQUAD1_RUN ?= build/signoff/biquad1
+SIGNOFF_RUNS ?= build/signoff
+SIGNOFF_RUN ?= $(SIGNOFF_RUNS)/potbandpass
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --biquad1-run $(BIQUAD1_RUN) --out doc/datasheet.md
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) $(foreach leaf,biquad1 biquad2 clkgen bias,--leaf signoff/$(leaf).toml $(SIGNOFF_RUNS)/$(leaf)) --out doc/datasheet.md
 
 # capacitor plan, written into the committed include
 capplan:

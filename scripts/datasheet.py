@@ -40,6 +40,7 @@ WAKE_COLUMNS = ["v(en)", "v(out)"] + WAKE_BIAS
 PLOTS = ("response", "noise", "wake")
 PLOT_FILES = {"response": "datasheet_response.png", "noise": "datasheet_noise.png", "wake": "datasheet_wake.png"}
 LAYOUT_PNG = "biquad1_layout.png"
+LEAVES = ("biquad1", "biquad2", "clkgen", "bias")
 
 
 class DatasheetError(Exception):
@@ -735,8 +736,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the potbandpass datasheet from the records of the sign-off runs.")
     parser.add_argument("--config", default="signoff/potbandpass.toml")
     parser.add_argument("--run", default="build/signoff/potbandpass")
-    parser.add_argument("--biquad1-config", default="signoff/biquad1.toml")
-    parser.add_argument("--biquad1-run", default="build/signoff/biquad1")
+    parser.add_argument("--leaf", nargs=2, action="append", metavar=("CONFIG", "RUN"),
+                        help="configuration and run folder of a drawn leaf, once for each (default: the four leaves)")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--leave-out", action="append", default=[], choices=PLOTS,
@@ -748,12 +749,15 @@ def main(argv=None):
         # read every record first
         pending = read_pending(args.pending)
         whole = load_configuration(args.config)
-        biquad1 = load_configuration(args.biquad1_config)
-        print(f"datasheet: reading {args.run} and {args.biquad1_run}", flush=True)
+        leaves = args.leaf or [(f"signoff/{name}.toml", f"build/signoff/{name}") for name in LEAVES]
+        print(f"datasheet: reading {args.run} and {', '.join(run for _, run in leaves)}", flush=True)
         figures, values = collect(whole, args.run, "A", pending)
-        more, _ = collect(biquad1, args.biquad1_run, "B", pending)
-        figures += more
-        records = {"A": run_record(args.run, whole), "B": run_record(args.biquad1_run, biquad1)}
+        records = {"A": run_record(args.run, whole)}
+        for label, (config, run) in zip("BCDEFGH", leaves):
+            leaf = load_configuration(config)
+            more, _ = collect(leaf, run, label, pending)
+            figures += more
+            records[label] = run_record(run, leaf)
         matched = {key for key, _ in pending if any(row_key_matches(key, result.configuration, result.row) for result in figures)}
         open_items = [(key, reason) for key, reason in pending if key not in matched]
         data = plot_records(args.run, whole, values, args.leave_out)

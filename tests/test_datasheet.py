@@ -220,7 +220,7 @@ def test_noise_spectrum_integrates_to_the_figure():
 # the whole generator
 
 def arguments(tmp_path, run, block_run):
-    return ["--config", CONFIG, "--run", str(run), "--biquad1-config", BLOCK, "--biquad1-run", str(block_run),
+    return ["--config", CONFIG, "--run", str(run), "--leaf", BLOCK, str(block_run),
             "--pending", str(PENDING), "--out", str(tmp_path / "datasheet.md")]
 
 
