@@ -276,6 +276,16 @@ stay open in ``signoff/pending``.
        normal running, so no change of the logic removes them, and en must be low while vdd
        ramps, as the datasheet states.
      - The logic_en_high row, a listed known miss in ``signoff/pending``.
+   * - Q7
+     - CI took 33.5 to 39 minutes on 8 cores, a 10 ms transient 301 to 377 s of CPU time, and the
+       ctrl_sequence bench 224 to 424 s per corner for 0.28 ms.
+     - medium
+     - Merged extractions, the skirt run of the agreement bench at tt only, the clock
+       generator's bench from sources, and the short configurations beside the whole filter's.
+       The ctrl_sequence bench keeps its kit cells, tolerances and length, because the cells
+       count right only with them.
+     - The CPU time of each bench in ``doc/runtime.md``. The runtime_10ms row stays open at 424 s
+       with every leaf extracted, with three attempts recorded. CI wall time on a clean clone.
    * - Q8
      - Four statements of ``doc/layout.md`` contradicted the drawing, and the model's guard
        against bank changes while rst was low never fired on a same-edge change and was never
@@ -284,6 +294,16 @@ stay open in ``signoff/pending``.
      - The statements were rewritten with the compact biquad script. The guard was dropped from
        the model, and the logic bench checks the rule on every edge.
      - ``doc/layout.md``. The logic_bench row.
+   * - Q9
+     - With the banks in, the slowest integrating loop crossed at 281, 260 and 238 kHz at
+       ss_cold_hv, ff_hot_lv and ff_hot_rchigh, against the OTA budget of 300 kHz.
+     - medium
+     - Three attempts at the OTA and its bias were made in schematic form (``doc/ota_bias.md``,
+       Attempts at the crossover). 25 % more OTA current with C1 at 0.74 pF keeps 60.6 degrees of
+       phase margin and reaches 286.1 kHz at code 3 at ff_hot_rchigh, so none was adopted. The
+       whole filter still settles there (-0.035 dB at ff_hot_rchigh before the drawn leaves).
+     - ``make crossings`` and the stability bench. The ota_ugbw_crossing row stays open in
+       ``signoff/pending``.
    * - Q10
      - The CI1 code unit, disengaged at codes 2 and 3, was parked at vcm on its signal-side plate
        only, so it sampled kT/C onto b_r, and the noise bench counted only engaged units.
