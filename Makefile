@@ -65,10 +65,12 @@ build/layout/pbp_bias.gds: layout/pbp_bias.tcl layout/paint.tcl layout/antenna.t
 build/layout/pbp_clkgen.gds: layout/pbp_clkgen.tcl layout/paint.tcl layout/antenna.tcl scripts/draw_layout.sh
 	sh scripts/draw_layout.sh pbp_clkgen $<
 
-# extract each drawn cell and merge its parallel devices, the netlist that every bench simulates
+# extract each drawn cell that has parallel devices and merge them, the netlist that every bench
+# simulates
 # The merged netlist keeps every wiring capacitance and each device's nf, and cuts the
-# transient's CPU time by about a quarter (doc/runtime.md).
-MERGED := $(DRAWN:%=build/merged/%.spice)
+# transient's CPU time by about a quarter (doc/runtime.md). The clock generator has one finger a
+# device, so its benches take Magic's extraction, which also carries its planted layout fault.
+MERGED := $(patsubst %,build/merged/%.spice,$(filter-out pbp_clkgen,$(DRAWN)))
 merged: $(MERGED)
 
 build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.py $(NETLISTS)

@@ -126,8 +126,10 @@ also be a faster one.
 
 ### Merged extractions
 
-Every drawn leaf is now simulated from its extraction with the parallel devices merged
-(`make merged`, `scripts/merge_fingers.py`). Fingers of one transistor with equal width become
+Both biquads and the bias generator are now simulated from their extractions with the parallel
+devices merged (`make merged`, `scripts/merge_fingers.py`). The clock generator has one finger
+for each device, so merging leaves its 60 transistors as they are, and its benches take Magic's
+extraction. Fingers of one transistor with equal width become
 one instance with nf set to their count and the summed width, junction areas and perimeters.
 Unit capacitors between the same two nets become one instance with m and mf set to their count.
 Shorted dummies are dropped, and every wiring capacitance is kept. For biquad 1 this leaves 95
@@ -164,7 +166,7 @@ so about 98 minutes on 2 cores. The spec check took 1417 s and the faults 290 s.
 ## With every leaf drawn
 
 Every whole-filter bench now simulates biquad 1, biquad 2, the clock generator and the bias
-generator from their merged extractions (233 transistors in all, with 1,605 wiring capacitors).
+generator extracted (233 transistors in all, with 1,605 wiring capacitors).
 The table gives the CPU time of `signoff sim CONFIG BENCH --corner tt --samples 0`, the whole
 command, for one run of each bench at tt, run with three or four other simulations on the
 machine. The figures are those of the extracted leaves, before the compact biquad drawing.
