@@ -317,8 +317,8 @@ stay open in ``signoff/pending``.
      - With every leaf drawn, the whole filter's run alone would take about 34 minutes of wall
        time on 8 cores, and the other configurations ran after it.
      - high
-     - Every leaf is simulated from its extraction with the parallel devices merged (30 % less
-       CPU time on 1 ms, 6.5 µV apart at the sampled output). The agreement bench runs its 12 ms
+     - The biquads and the bias generator are simulated from their extractions with the parallel
+       devices merged (30 % less CPU time on 1 ms, 6.5 µV apart at the sampled output). The agreement bench runs its 12 ms
        skirt transient only at tt. The clock generator's bench runs from sources for ten periods.
        The short configurations run beside the whole filter's.
      - ``doc/runtime.md``, and the CI wall time on a clean clone.
