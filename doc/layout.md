@@ -112,7 +112,7 @@ Before the last two measures the phase tracks crossed the trunks of cf_l, cc_l, 
 
 fa and fb of each OTA move in antiphase. In every channel their tracks sit between vss guard tracks, one below, one between them and one above, and the guard between them runs on a metal 4 line between their jumpers, which join it in every channel. Each leg's track thus has vss on both sides. The drawing of biquad 1 before the shared script put them on neighbouring tracks with vdd and vbp outside, and fa and fb coupled 35 fF to each other.
 
-`make layout` at the commit of this section printed the figures below from the extraction of each biquad. Both biquads give the same couplings, because their switch rows and OTAs are the same. The extraction of the same layouts by `signoff run` (pex) gives the same largest coupling, imbalance and fa to fb within 0.001 fF.
+`make layout` at commit 9b3bc6c printed the figures below from the extraction of each biquad. Both biquads give the same couplings, because their switch rows and OTAs are the same. The extraction of the same layouts by `signoff run` (pex) gives the same largest coupling, imbalance and fa to fb within 0.001 fF.
 
 | Net | Largest phase coupling (fF) | Largest imbalance in a pair (fF) |
 |---|---|---|
@@ -154,7 +154,7 @@ The aim for fa to fb is under 2 fF. fa sees 2.30 fF of vcm against 0.26 fF for f
 | Mirror | M10 and M11 side by side between two dummies |
 | Summing nodes | a_vg, b_vg, cf_r, b_r and the bank plates take the top tracks of every channel, above the vss track and with a vss track between each two |
 
-The script prints the centroid of every part against the centre of the array, computed from the placed units with each unit's plate where it lies in its mirrored cell. `make layout` at the commit of this section printed:
+The script prints the centroid of every part against the centre of the array, computed from the placed units with each unit's plate where it lies in its mirrored cell. `make layout` at commit 9b3bc6c printed:
 
 | Biquad 1 part | Units | x offset (µm) | y offset (µm) | Biquad 2 part | Units | x offset (µm) | y offset (µm) |
 |---|---|---|---|---|---|---|---|
