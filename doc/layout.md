@@ -1,4 +1,4 @@
-# Layout of the biquads
+# Layout of the drawn leaves
 
 Both biquads, pbp_biquad1 and pbp_biquad2, are drawn in Magic by one Tcl script, `layout/pbp_biquad.tcl`, which takes the cell name from the environment (CELL). The script places the kit's own device generators (sky130::*_draw) and draws every wire itself, with no router. It reads the parts of each capacitor array (fixed parts and banks) and their unit counts from the planner's netlist, pbp_caps1 or pbp_caps2 in `cells/pbp_caps.spice`, so the two biquads differ only in their arrays and in the CI bank of biquad 1, whose unit and two gates end the bank switch row. The script writes `build/layout/CELL.gds`, which signoff checks against the schematics in `cells/pbp_biquad.spice` and extracts for simulation. The layout is never committed.
 
@@ -234,3 +234,44 @@ The tune bench was run on the whole filter with the drawing of the biquad 1 scri
 | tt, schematic of biquad 1 (Real-number model, Results) | 0.029 | 0.027 | 0.031 |
 
 The tune bench has not been run with the drawing of the shared script.
+
+## Clock generator
+
+![pbp_clkgen](clkgen_layout.png)
+
+`layout/pbp_clkgen.tcl` draws pbp_clkgen in four rows of 1.8 V devices, 120.8 × 77.6 µm (9,379 µm²). Every device of the schematic is one finger with the schematic's W and L. The input logic (clock inverter, the NAND that makes the φ1 request and the inverter that makes the φ2 request) sits in the bottom row. The two delay chains, one for each phase, take the two middle rows, and the eight output drivers take the top row, at the edge that faces the biquads. Each phase driver is placed beside the driver of its inverse.
+
+Every net of a row has one metal-3 track in the channel above the row, and each pin a straight metal-2 stub up to its track. The nets that leave their row run on metal-2 trunks right of the rows, the supplies first, the internal nets next and the phases last. The phases run on to the top edge in pairs (p1 and p1_b, p1d and p1d_b, p2 and p2_b, p2d and p2d_b), each pair after a vss shield trunk, and in the driver channel each pair has a vss shield track below it. The clock inputs reach only gates, so their tracks run the short way to the left edge, where their pins lie, which keeps the antenna ratio of metal 3 low.
+
+The extraction with merged devices (`make merged`) holds 60 transistors and 700.7 fF of wiring capacitance.
+
+| Net | Wiring (fF) | Net | Wiring (fF) |
+|---|---|---|---|
+| p1 | 28.1 | p2 | 24.1 |
+| p1_b | 27.2 | p2_b | 23.2 |
+| p1d | 49.2 | p2d | 43.5 |
+| p1d_b | 25.2 | p2d_b | 17.5 |
+
+The largest coupling between a φ1 line and a φ2 line is 0.30 fF (p1d to p2d). These figures are summed from that extraction by hand, and `make layout` does not print them.
+
+Each device is one finger, so merging would leave the extraction as it is, and the benches take Magic's extraction of the clock generator. The bench `benches/clkgen.sp` drives the extracted generator from sources for ten clock periods, loaded by both extracted biquads, with the bias generator and estimated top-level phase wiring, and prints the least non-overlap between any φ1 and φ2 pair. `signoff sim signoff/clkgen.toml clkgen --corner tt` read 160.0 ns against the bar of 50 ns. The planted fault `tests/faults/clkgen_open_delay.patch` leaves the delay capacitor of phase 1 unconnected, and the clkgen_nonoverlap row catches it (25.99 ns at ff_hot, `signoff run signoff/clkgen.toml --only faults`).
+
+## Bias generator
+
+![pbp_bias](bias_layout.png)
+
+`layout/pbp_bias.tcl` draws pbp_bias in five rows, 100.9 × 43.0 µm (4,335 µm²). Each finger is as wide as one finger of the schematic (W/nf), because the kit's models are binned on the finger width. The NMOS mirror from iref (M1, M2, M9 and M5) is one row in common centroid, with M5 at both ends. The PMOS mirror from vbp (M3, M4 and M6) spans two rows in which M4 and M6 swap places, so that the three share one centroid in both directions. Each park switch (M13 to M17) sits at the end of the row that holds the diode of the node that it parks. `make layout` prints the centroid of every matched device against the centre of its mirror:
+
+| Mirror | Device | Fingers | Offset x, y (µm) |
+|---|---|---|---|
+| NMOS | M1 | 1 | 0.00, 0.00 |
+| NMOS | M2 | 4 | 0.00, 0.00 |
+| NMOS | M9 | 2 | 0.00, 0.00 |
+| NMOS | M5 | 2 | 0.00, 0.00 |
+| PMOS | M3 | 4 | 0.00, 0.00 |
+| PMOS | M4 | 2 | 0.00, 0.00 |
+| PMOS | M6 | 2 | 0.00, 0.00 |
+
+The extraction with merged devices holds 17 transistors (10 shorted dummies dropped) and 335.2 fF of wiring capacitance, of which vbp carries 96.9 fF, vbn 47.3, vbcn 46.0, vbcp 38.9 and iref 33.6. Instances with nf of 2 and 4 give about 1 % more current at ss than the same fingers as separate devices (vbcn 0.9349 V against 0.9457 V), which the settling row does not feel.
+
+The bench `benches/bias.sp` loads the extracted generator with the bias inputs of four OTAs and prints the time after pd falls until every bias node stays within 2 % of its final level. `signoff run signoff/bias.toml` ended in SIGNOFF PASS with 11.88, 12.49 and 11.13 µs at tt, ss_cold and ff_hot against the bar of 200 µs. The planted fault `tests/faults/bias_open_park.patch` leaves the drain of the park switch of vbcn off its node, and LVS catches it.

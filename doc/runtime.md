@@ -146,7 +146,11 @@ Both runs take the deck that `signoff sim signoff/potbandpass.toml gain --corner
 biquad 1 extracted and the other leaves as schematics, cut to 1 ms, and ran side by side with
 two other ngspice jobs on the machine. The merged netlist saved 30 % of the CPU time. At the end
 of each of the last 34 clock periods, where the gain bench samples, v(out) of the two runs
-differs by at most 6.5 µV on a 32.6 mV swing.
+differs by at most 6.5 µV on a 32.6 mV swing. The merged netlist is not exact at every corner,
+though. biquad 2 alone read +0.403 dB of gain error at ss_cold on its merged extraction and
++0.457 dB on Magic's (Layout of the drawn leaves, Gain of each biquad alone), 0.054 dB apart,
+and the bias generator gives about 1 % more current at ss with its merged instances. The kit's
+model sees an instance of nf fingers slightly differently from the same fingers apart.
 
 ### CI with the banks
 
