@@ -274,4 +274,4 @@ Each device is one finger, so merging would leave the extraction as it is, and t
 
 The extraction with merged devices holds 17 transistors (10 shorted dummies dropped) and 335.2 fF of wiring capacitance, of which vbp carries 96.9 fF, vbn 47.3, vbcn 46.0, vbcp 38.9 and iref 33.6. Instances with nf of 2 and 4 give about 1 % more current at ss than the same fingers as separate devices (vbcn 0.9349 V against 0.9457 V), which the settling row does not feel.
 
-The bench `benches/bias.sp` loads the extracted generator with the bias inputs of four OTAs and prints the time after pd falls until every bias node stays within 2 % of its final level. `signoff run signoff/bias.toml` ended in SIGNOFF PASS with 11.88, 12.49 and 11.13 µs at tt, ss_cold and ff_hot against the bar of 200 µs. The planted fault `tests/faults/bias_open_park.patch` leaves the drain of the park switch of vbcn off its node, and LVS catches it.
+The bench `benches/bias.sp` loads the extracted generator with the bias inputs of four OTAs and prints the time after pd falls until every bias node stays within 2 % of its final level. `signoff run signoff/bias.toml` on the merged extraction ended in SIGNOFF PASS with 11.88, 11.77 and 11.58 µs at tt, ss_cold and ff_hot against the bar of 200 µs (12.49 µs at ss_cold on Magic's extraction). The planted fault `tests/faults/bias_open_park.patch` leaves the drain of the park switch of vbcn off its node, and LVS catches it.
