@@ -276,6 +276,33 @@ stay open in ``signoff/pending``.
        normal running, so no change of the logic removes them, and en must be low while vdd
        ramps, as the datasheet states.
      - The logic_en_high row, a listed known miss in ``signoff/pending``.
+   * - Q4
+     - Biquad 1 grew to 122,662 µm² with the banks: single-finger transistor rows at 17 % cover,
+       full-length channels of 27 and 28 tracks, and 320 of the array's 779 inner places left to
+       dummies.
+     - medium
+     - One script draws both biquads from the planner's netlist. It is not compact yet: the OTAs
+       are still rows of single fingers and each array part keeps its own columns, so biquad 1 is
+       117,203 µm² and both are 250,094 µm² against the aims of 60,000 and 130,000 µm², with 40.8 %
+       and 28.6 % inner dummies.
+     - pbp_biquad1.area_um2 and pbp_biquad2.area_um2 of the biquad sign-offs. The biquad_compact
+       item stays open in ``signoff/pending``.
+   * - Q5
+     - fa and fb of each OTA were matched in total only by a 35 fF coupling between them, with
+       unequal other neighbours (vdd 34.3 against 7.5 fF).
+     - medium
+     - A vss track between fa and fb and vss on both outer sides. fa to fb is 1.234 fF in every
+       OTA, vdd 7.95 against 7.40 fF and vbp 3.18 against 3.45 fF.
+     - The couplings that ``make layout`` prints from each biquad's extraction, and the stability
+       row.
+   * - Q6
+     - Phase lines coupled up to 0.69 fF into summing nodes, with pair imbalances up to 0.43 fF.
+     - medium
+     - The phases and resets run lowest under a vss guard and take the first trunks, each switch
+       finger is tapped on both sides so that a phase meets the summing pin alike from the n and
+       p fingers. The largest phase coupling to a summing node or switched plate is 0.319 fF and
+       the largest pair imbalance 0.068 fF.
+     - The couplings that ``make layout`` prints from each biquad's extraction.
    * - Q7
      - CI took 33.5 to 39 minutes on 8 cores, a 10 ms transient 301 to 377 s of CPU time, and the
        ctrl_sequence bench 224 to 424 s per corner for 0.28 ms.
