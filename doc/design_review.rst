@@ -318,7 +318,7 @@ stay open in ``signoff/pending``.
        against bank changes while rst was low never fired on a same-edge change and was never
        reported.
      - low
-     - The statements were rewritten with the compact biquad script. The guard was dropped from
+     - The statements were corrected with the shared biquad script. The guard was dropped from
        the model, and the logic bench checks the rule on every edge.
      - ``doc/layout.md``. The logic_bench row.
    * - Q9
