@@ -61,81 +61,85 @@ event-driven. The macro's top assembly is not drawn yet.
 
 ## Results
 
-The figures below were printed by the sign-off run of `.ci/run` on a clean clone of commit 0d7b0e3
-on 2026-12-24 (`signoff run signoff/potbandpass.toml`, SIGNOFF OPEN with only the known miss below
-open, and `signoff run signoff/biquad1.toml`, SIGNOFF PASS), and doc/datasheet.md is generated
-from its records. The run of commit 503f966 before it printed the same figures. They are simulations in ngspice 45 of xschem leaf netlists with junction areas
-and estimated wire loads, with biquad 1 extracted from its layout in every whole-filter bench
-(gain, THD, wake-up, supply, power-down, agreement, tune, retune) and in the stability bench. The
-noise bench uses the schematic of both biquads. The rejection and centre rows come from the
+The figures below were printed by the sign-off runs of `.ci/run` on a clean clone of commit
+b623eb3 on 2026-12-25, and doc/datasheet.md is generated from their records. They are
+simulations in ngspice 45. Every whole-filter bench (gain, THD, wake-up, supply, power-down,
+agreement, tune, retune) and the stability bench simulate both biquads, the clock generator and
+the bias generator extracted from their layouts, the biquads and the bias generator with their
+parallel devices merged. The top level is the SPICE netlist with estimated wire loads on its own
+nets, and pbp_ctrl runs event-driven. The noise bench takes the capacitor arrays and one OTA as
+schematics and the bias generator extracted. The rejection and centre rows come from the
 real-number model, with its parameters from block simulations at the same corner. Noise is an
 estimate from .noise combined with the crossing-point kT/C measure, because ngspice has no
-periodic noise analysis.
+periodic noise analysis. That run ended in SIGNOFF PASS for biquad1, biquad2, clkgen and bias,
+SIGNOFF OPEN for top, and SIGNOFF FAIL for the whole filter on the tune_agreement row at ss_cold
+and on one planted fault. The row is now listed as missed in signoff/pending, and the fault's
+patch was mended (doc/failures.md, Whole filter with every leaf drawn).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 1.36 kHz, 100 mV peak (dB) | -1 to +1 | -0.045 | +0.043 | -0.057 | extracted biquad 1 | gain |
-| Gain over 8 mismatch samples at tt (dB) | -1 to +1 | -0.071 to -0.036 | | | extracted biquad 1 | gain |
+| Gain at 1.36 kHz, 100 mV peak (dB) | -1 to +1 | +0.037 | +0.330 | +0.041 | extracted leaves | gain |
+| Gain over 8 mismatch samples at tt (dB) | -1 to +1 | -0.008 to +0.187 | | | extracted leaves | gain |
 | Rejection at 600 Hz below the centre (dB) | at least 25 | 34.56 | 34.56 | 34.56 | model | model |
 | Rejection at 3 kHz below the centre (dB) | at least 25 | 33.81 | 33.81 | 33.81 | model | model |
-| Model against transistors at 1.36 kHz (dB) | at most 0.5 | 0.065 | 0.023 | 0.076 | model, extracted biquad 1 | agreement |
-| Model against transistors at 600 Hz and 3 kHz (dB) | at most 0.25 | 0.012, 0.014 | | | model, extracted biquad 1 | agreement |
-| Input-referred noise, 1.2 to 1.54 kHz (uV rms, estimate) | at most 60 | 47.2 | 41.8 | 54.6 | schematic | noise |
-| Active supply current (uA) | at most 12 | 9.10 | | | extracted biquad 1 | supply |
-| Power-down current (nA) | at most 100 | | | 3.02 | extracted biquad 1 | powerdown |
-| Bias nodes within 2% after en (us) | at most 200 | 11.3 | 11.3 | 11.2 | extracted biquad 1 | wake |
-| Output within 10 mV after en (ms) | at most 4 | 0.027 | 0.027 | 0.027 | extracted biquad 1 | wake |
-| Worst OTA phase margin, code 0 (deg) | at least 60 | 72.4 | 73.2 | 72.0 | extracted biquad 1 | stability |
-| Output within 10 mV after fsel changes from 3 to 0 (ms) | at most 4 | 0.077 | 0.077 | 0.077 | extracted biquad 1 | retune |
-| THD at 300 mV peak (dB, stretch) | at most -55 | -40.9, missed | | | extracted biquad 1 | thd |
-| Biquad 1 alone, extracted, gain less its plan (dB) | -0.5 to +0.5 | -0.085 | -0.070 | -0.114 | extracted | biquad1 |
-
-Every code, with the gain, agreement and noise on transistors and the rejections and centre
-error on the model (at code 0 the gain, agreement and noise are the rows above):
+| Model against transistors at 1.36 kHz (dB) | at most 0.5 | 0.017 | 0.310 | 0.022 | model, extracted leaves | agreement |
+| Model against transistors at 600 Hz and 3 kHz (dB) | at most 0.25 | 0.066, 0.002 | | | model, extracted leaves | agreement |
+| Input-referred noise, 1.2 to 1.54 kHz (uV rms, estimate) | at most 60 | 47.2 | 41.8 | 54.6 | schematic arrays and OTA | noise |
+| Active supply current (uA) | at most 12 | 9.25 | | | extracted leaves | supply |
+| Power-down current (nA) | at most 100 | | | 3.01 | extracted leaves, kit cells of pbp_ctrl | powerdown |
+| Bias nodes within 2% after en (us) | at most 200 | 13.8 | 13.9 | 13.6 | extracted leaves | wake |
+| Output within 10 mV after en (ms) | at most 4 | 0.027 | 0.027 | 0.027 | extracted leaves | wake |
+| Worst OTA phase margin, codes 0 and 3 (deg) | at least 60 | 75.5 | 76.0 | 76.4 | extracted leaves | stability |
+| Output within 10 mV after fsel changes from 3 to 0 (ms) | at most 4 | 0.077 | 0.077 | 0.077 | extracted leaves | retune |
+| THD at 300 mV peak (dB, stretch) | at most -55 | -40.35, missed | | | extracted leaves | thd |
+| Biquad 1 alone, gain less its plan (dB) | -0.5 to +0.5 | -0.056 | -0.052 | -0.086 | extracted | biquad1 |
+| Biquad 2 alone, gain less its plan (dB) | -0.5 to +0.5 | +0.030 | +0.403 | +0.047 | extracted | biquad2 |
+| Clock generator, least non-overlap (ns) | at least 50 | 161.7 | 254.3 | 115.5 | extracted | clkgen |
+| Bias generator, settling after pd falls (us) | at most 200 | 11.88 | 11.77 | 11.58 | extracted | bias |
 
 | Code | Centre, passband (kHz) | Corner | Gain at f_k (dB) | Model against transistors (dB) | Rejection at 0.441 f_k, 2.206 f_k (dB) | Centre error (%) | Noise (uV, estimate) | Noise limit (uV) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 1.36, 1.20 to 1.54 | tt | -0.045 | 0.065 | 34.57, 33.81 | 0.070 | 47.2 | 60 |
-| 0 | | ss_cold | +0.043 | 0.023 | 34.57, 33.81 | 0.070 | 41.8 | 60 |
-| 0 | | ff_hot | -0.057 | 0.076 | 34.57, 33.81 | 0.071 | 54.6 | 60 |
-| 1 | 1.92, 1.70 to 2.18 | tt | -0.161 | 0.087 | 34.63, 33.73 | 0.001 | 56.4 | 71.4 |
-| 1 | | ss_cold | -0.044 | 0.030 | 34.63, 33.73 | 0.001 | 50.0 | 71.4 |
-| 1 | | ff_hot | -0.180 | 0.105 | 34.63, 33.73 | 0.002 | 65.3 | 71.4 |
-| 2 | 2.72, 2.40 to 3.08 | tt | -0.139 | 0.098 | 34.33, 33.33 | 0.137 | 67.5 | 84.9 |
-| 2 | | ss_cold | -0.003 | 0.038 | 34.33, 33.33 | 0.137 | 59.7 | 84.9 |
-| 2 | | ff_hot | -0.161 | 0.119 | 34.33, 33.33 | 0.138 | 78.2 | 84.9 |
-| 3 | 3.85, 3.39 to 4.36 | tt | -0.111 | 0.124 | 34.83, 33.23 | 0.088 | 81.1 | 100.9 |
-| 3 | | ss_cold | +0.083 | 0.070 | 34.83, 33.23 | 0.088 | 71.7 | 100.9 |
-| 3 | | ff_hot | -0.141 | 0.153 | 34.83, 33.23 | 0.089 | 94.1 | 100.9 |
+| 0 | 1.36, 1.20 to 1.54 | tt | +0.037 | 0.017 | 34.57, 33.81 | 0.070 | 47.2 | 60 |
+| 0 | | ss_cold | +0.330 | 0.310 | 34.57, 33.81 | 0.070 | 41.8 | 60 |
+| 0 | | ff_hot | +0.041 | 0.022 | 34.57, 33.81 | 0.071 | 54.6 | 60 |
+| 1 | 1.92, 1.70 to 2.18 | tt | -0.050 | 0.023 | 34.63, 33.73 | 0.001 | 56.4 | 71.4 |
+| 1 | | ss_cold | +0.312 | 0.386 | 34.63, 33.73 | 0.001 | 50.0 | 71.4 |
+| 1 | | ff_hot | -0.047 | 0.028 | 34.63, 33.73 | 0.002 | 65.3 | 71.4 |
+| 2 | 2.72, 2.40 to 3.08 | tt | +0.178 | 0.219 | 34.33, 33.33 | 0.137 | 67.5 | 84.9 |
+| 2 | | ss_cold | +0.582 | 0.623, missed | 34.33, 33.33 | 0.137 | 59.7 | 84.9 |
+| 2 | | ff_hot | +0.211 | 0.253 | 34.33, 33.33 | 0.138 | 78.2 | 84.9 |
+| 3 | 3.85, 3.39 to 4.36 | tt | +0.183 | 0.170 | 34.83, 33.23 | 0.088 | 81.1 | 100.9 |
+| 3 | | ss_cold | +0.740 | 0.727, missed | 34.83, 33.23 | 0.088 | 71.7 | 100.9 |
+| 3 | | ff_hot | +0.205 | 0.193 | 34.83, 33.23 | 0.089 | 94.1 | 100.9 |
 
 | Control logic | Limit | Figure | Bench |
 |---|---|---|---|
 | Failed checks of the RTL bench around the model | 0 | 0 | logic |
 | Unknown outputs after reset, gate level in Icarus | 0 | 0 | logic |
-| Unknown outputs with en high from power-up | 0 | 8, known miss | logic |
+| Starts that never pass through rst with en high from power-up | 0 | 128 of 16,384, known miss | logic |
 | Phase pulses and bank enables of the kit cells unlike the event-driven netlist | 0 | 0 at every corner | ctrl_sequence |
 | Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.493 | flow |
 | Worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.157 | flow |
 | Violations after detailed routing | 0 | 0 | flow |
 
-The biquad 1 row comes from `signoff run signoff/biquad1.toml` (doc/layout.md), whose DRC (Magic
-and the kit's KLayout deck) found no error and whose LVS matched. In every whole-filter run the
-reset of the integrators fell once, 0.2 ms after en, and never rose again, and in the retune runs
-it rose once after the code change and fell once. The THD row is a stretch row and misses, as the
-plan expects at 300 mV (the internal integrators are scaled to +10 dB). With en high while vdd
-ramps, the flip-flops that only en clears start unknown, so en must be low during the ramp. That
-row is a known miss and stands in signoff/pending. The six planted faults (a missing iref clamp
-in pbp_bias, eleven lost units of CC in pbp_caps2, two banks of CA1 swapped in pbp_caps1, a reset
-count that wraps and a code register that loads only at wake-up in pbp_ctrl, and two open unit
-capacitors in the layout of biquad 1) were each caught by the sign-off run.
+The leaves' rows come from their own configurations (doc/layout.md), whose DRC (Magic and the
+kit's KLayout deck) found no error and whose LVS matched. In every gain and tune run the reset of
+the integrators fell once and never rose again, and in the retune runs it rose once after the
+code change and fell once (doc/runtime.md). The gain at f_k grows at ss_cold with the code,
+because the drawn biquad 2 loads its OTAs with its wiring. The model-against-transistors row
+misses there at codes 2 and 3 and stands in signoff/pending with its cause. The THD row is a
+stretch row and misses, as the plan expects at 300 mV (the internal integrators are scaled to
++10 dB). With en high while vdd ramps, 128 of the starting states skip the reset, so en must be
+low during the ramp. That row is a known miss and stands in signoff/pending. Every planted fault
+of the leaves' configurations was caught, and five of the whole filter's six.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). `make crossings` runs each block's shortest bench at the four
 crossings of those ranges and the whole filter at the worst of them (doc/corners.md, Cross
-corners), where the gain reads +0.015 dB (run before the banks). Items that are not met or not
-done are listed in signoff/pending, which CI prints. A 10 ms whole-filter transient at tt with
-biquad 1 and its banks extracted took 301 s to 377 s of CPU depending on the machine's speed at
-the time (doc/runtime.md), at or above the 300 s budget.
+corners), where the gain read +0.015 dB before the banks and the drawn leaves. Items that are
+not met or not done are listed in signoff/pending, which CI prints. A 10 ms whole-filter
+transient at tt with every leaf extracted took 424 s of CPU among other jobs (doc/runtime.md),
+above the 300 s budget, and that CI run took 39.0 minutes on 8 cores.
 
 ## Getting started
 

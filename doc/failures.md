@@ -227,3 +227,20 @@ failures and exits normally, and the clean design reports none.
 - The script's own summary of the extraction dropped every capacitor to the substrate, because
   ext2spice ends those lines with a comment ("$ **FLOATING") that the pattern did not allow. The
   printed totals of fa and fb lacked about 80 fF each. The pattern now takes the comment.
+
+## Whole filter with every leaf drawn
+
+- The first sign-off with both biquads, the clock generator and the bias generator extracted
+  (CI run of commit b623eb3) missed tune_agreement at ss_cold: the transistors read 0.727 dB
+  above the model at code 3 and 0.623 dB at code 2, against 0.5 dB, where biquad 2 as a
+  schematic had read 0.070 dB at code 3. The drawn biquad 2 carries 547 and 639 fF of wiring on
+  its summing nodes and 1,240 and 1,735 fF on its OTA outputs, mostly to the vss shields, so its
+  loops cross lower (212 kHz at code 0 and 148 kHz at code 3 at tt in the stability bench) and
+  the gain peaks where the OTAs are slowest and the centre frequency highest. biquad 2 alone
+  shows the same at ss_cold (+0.403 dB of gain error, +0.241 dB as a schematic). The row stands
+  in signoff/pending until the compact drawing shortens these nets or a faster OTA is adopted.
+- The planted fault bias_missing_iref_clamp removed M13 from the schematic of pbp_bias only. Once
+  the bias generator was drawn, its extraction no longer matched the patched schematic, so the
+  power-down bench gave no value and the fault went uncaught. The patch now removes M13 from the
+  layout script too, and the fault's build redraws and re-extracts the cell.
+

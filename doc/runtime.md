@@ -201,6 +201,30 @@ the 176 time points of each clock period fall within 50 ns of a clock edge, wher
 the event-driven logic switch. The same 1 ms with the clock generator as a schematic took 39.5 s,
 so the drawn clock generator costs no time. The runtime_10ms row stays open with these figures.
 
+### CI with every leaf drawn
+
+`.ci/run` on a clean clone of commit b623eb3, with an empty HOME and no other job on the machine
+(8 cores), timed with `/usr/bin/time -v`, took 39.0 minutes of wall time and 13,902 s (232
+minutes) of user and system CPU time. The leaves' configurations ran beside the whole filter's
+and ended in SIGNOFF PASS for biquad1, biquad2, clkgen and bias, and SIGNOFF OPEN for top, with
+their spec checks taking 802 s (biquad1), 844 s (biquad2), 393 s (clkgen) and 12 s (bias) of
+wall time. The whole filter's spec check took 1,829 s and its faults 357 s, one after the other,
+so the faults, which run on one core at a time, add six minutes after every other job has ended.
+On a machine with 2 cores the same work needs about 116 minutes, inside CI's 2 hours only if each
+job there runs no slower than here. The run ended in SIGNOFF FAIL for the whole filter, on the
+tune_agreement row at ss_cold and on a planted fault that the drawn bias generator had
+outrun (Design failures, Whole filter with every leaf drawn), and the 30-minute aim stands open
+in signoff/pending.
+
+The output of every gain, tune and retune run of that CI run was read once, input period by
+input period (the amplitude of v(out) at the end of each clock period), with a short script run
+by hand on the records, which the project does not keep. Each of the 11 gain runs (three corners
+and eight mismatch samples) and the 9 tune runs builds from 10 to 17 mV in its first period to
+99.4 to 108.6 mV in its last, with no period below half of an earlier one, and rst falls once,
+0.20 ms (gain) or 0.22 ms (tune) after the start, and never rises again. None restarts. Each of
+the 3 retune runs releases at 0.22 ms, raises rst once at 2.06 ms after the code change and
+releases it at 2.24 ms, and its output then falls to about 1 mV of rejected tone.
+
 ## What was tried and dropped
 
 Shorter runs of 2 ms, each from the deck of the first event-driven run, compare the clock edges,
