@@ -74,7 +74,9 @@ estimate from .noise combined with the crossing-point kT/C measure, because ngsp
 periodic noise analysis. That run ended in SIGNOFF PASS for biquad1, biquad2, clkgen and bias,
 SIGNOFF OPEN for top, and SIGNOFF FAIL for the whole filter on the tune_agreement row at ss_cold
 and on one planted fault. The row is now listed as missed in signoff/pending, and the fault's
-patch was mended (doc/failures.md, Whole filter with every leaf drawn).
+patch was mended (doc/failures.md, Whole filter with every leaf drawn). The repeated run of
+commit 89e073e printed the same figures and ended in SIGNOFF OPEN for the whole filter, with
+only the listed items open and all six planted faults caught.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -131,7 +133,7 @@ misses there at codes 2 and 3 and stands in signoff/pending with its cause. The 
 stretch row and misses, as the plan expects at 300 mV (the internal integrators are scaled to
 +10 dB). With en high while vdd ramps, 128 of the starting states skip the reset, so en must be
 low during the ramp. That row is a known miss and stands in signoff/pending. Every planted fault
-of the leaves' configurations was caught, and five of the whole filter's six.
+was caught in the repeated run.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). `make crossings` runs each block's shortest bench at the four

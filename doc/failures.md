@@ -239,6 +239,20 @@ failures and exits normally, and the clean design reports none.
   the gain peaks where the OTAs are slowest and the centre frequency highest. biquad 2 alone
   shows the same at ss_cold (+0.403 dB of gain error, +0.241 dB as a schematic). The row stands
   in signoff/pending until the compact drawing shortens these nets or a faster OTA is adopted.
+  Runs of biquad 2 alone at ss_cold (`signoff sim signoff/biquad2.toml biquad2 --corner ss_cold`,
+  then its deck by hand with one change each) show both causes at work:
+
+  | Run of biquad 2 alone at ss_cold | Gain error (dB) |
+  |---|---|
+  | extracted, 100 nA reference (the design) | +0.403 |
+  | extracted, 125 nA reference (25 % more current in every OTA) | +0.279 |
+  | extracted, 150 nA reference | +0.209 |
+  | extracted, every wiring capacitance of biquad 2 halved | +0.291 |
+  | schematic | +0.241 |
+
+  The supply row leaves room for about a third more OTA current (OTA and bias generator,
+  Attempts at the crossover), which alone would not bring code 3 of the whole filter under
+  0.5 dB, so the shorter nets of the compact drawing are needed as well.
 - The planted fault bias_missing_iref_clamp removed M13 from the schematic of pbp_bias only. Once
   the bias generator was drawn, its extraction no longer matched the patched schematic, so the
   power-down bench gave no value and the fault went uncaught. The patch now removes M13 from the

@@ -216,6 +216,13 @@ tune_agreement row at ss_cold and on a planted fault that the drawn bias generat
 outrun (Design failures, Whole filter with every leaf drawn), and the 30-minute aim stands open
 in signoff/pending.
 
+The repeated run, on a clean clone of commit 89e073e with the row listed and the fault's patch
+mended, exited 0 with SIGNOFF PASS for the four leaves, SIGNOFF OPEN for top and SIGNOFF OPEN
+for the whole filter (tune_agreement and logic_en_high open, 6 of 6 planted faults caught). It
+took 37.9 minutes of wall time and 13,301 s of CPU time, with three single-core runs of biquad 2
+of its own beside it for a few minutes. The whole filter's spec check took 1,746 s and its
+faults 382 s.
+
 The output of every gain, tune and retune run of that CI run was read once, input period by
 input period (the amplitude of v(out) at the end of each clock period), with a short script run
 by hand on the records, which the project does not keep. Each of the 11 gain runs (three corners
