@@ -19,33 +19,25 @@ INVERTING_INPUTS = [
     ("b_vg", "b_inn", "xcore_xota_b_fb", "xcore_xota_b_tail"),
 ]
 
-SCHEMATIC_PROBES = {
-    1: """* biquad 1 schematic, inverting inputs opened, with the estimated wire loads
-.subckt stab_biquad1 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
+SCHEMATIC_PROBE = """* biquad {n} schematic, inverting inputs opened, with the estimated wire loads
+.subckt stab_biquad{n} vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
 + vbn vbcn vbp vbcp bank1 bank1_b bank2 bank2_b bank3 bank3_b a_vg a_inn va b_vg b_inn
 xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
 + a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l
 + bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_core
 xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
 + pbp_biquad_wires
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 ci_b2
-+ pbp_caps1
-xs_ci_b2 ci_b2 ci_l bank2 bank2_b vdd vss pbp_tgate
+xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3{array}
++ pbp_caps{n}
+{extra}.ends stab_biquad{n}
+"""
+# biquad 1 adds the CI1 code unit and its gates
+CI1_BANK = """xs_ci_b2 ci_b2 ci_l bank2 bank2_b vdd vss pbp_tgate
 xs_ci_p2 ci_b2 b_r bank2_b bank2 vdd vss pbp_tgate
-.ends stab_biquad1
-""",
-    2: """* biquad 2 schematic, inverting inputs opened, with the estimated wire loads
-.subckt stab_biquad2 vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd
-+ vbn vbcn vbp vbcp bank1 bank1_b bank2 bank2_b bank3 bank3_b a_vg a_inn va b_vg b_inn
-xcore vdd vss vcm in out p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rst rst_b pd vbn vbcn vbp vbcp
-+ a_vg a_inn va cf_r cf_l b_vg b_inn b_r cc_l ci_l cq_l
-+ bank1 bank1_b bank2 bank2_b bank3 bank3_b ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3 pbp_biquad_core
-xwires vss a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
-+ pbp_biquad_wires
-xcaps a_vg va cf_r cf_l b_vg out b_r cc_l ci_l cq_l ca_b1 ca_b2 ca_b3 cb_b1 cb_b2 cb_b3
-+ pbp_caps2
-.ends stab_biquad2
-""",
+"""
+SCHEMATIC_PROBES = {
+    1: SCHEMATIC_PROBE.format(n=1, array=" ci_b2", extra=CI1_BANK),
+    2: SCHEMATIC_PROBE.format(n=2, array="", extra=""),
 }
 
 
