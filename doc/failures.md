@@ -257,4 +257,12 @@ failures and exits normally, and the clean design reports none.
   the bias generator was drawn, its extraction no longer matched the patched schematic, so the
   power-down bench gave no value and the fault went uncaught. The patch now removes M13 from the
   layout script too, and the fault's build redraws and re-extracts the cell.
+- A planted logic fault in which a change of fsel never raises rst left the logic bench waiting
+  for rst forever: the clock ran on, every check failed and printed, and the log grew past 12 GB
+  before the run was stopped. The bench now waits at most five periods for rst after a change
+  and prints only its first 200 failures, counting the rest, and the parser checks both.
+- With the clock generator's merged extraction in its configuration, the planted open delay
+  capacitor made the extraction step refuse the layout, so the fault's build failed, which is no
+  catch. Merging leaves the clock generator's 60 single-finger devices as they are, so its
+  benches now take Magic's extraction, which carries the fault into the non-overlap row.
 
