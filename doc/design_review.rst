@@ -340,6 +340,12 @@ stay open in ``signoff/pending``.
        not join, and adds an idle unit's kT/C to its integrator as noise without signal (with the
        parked unit, code 3 read 81.26 µV at tt against 81.09 µV without it).
      - The tune_noise rows at codes 1 to 3. ``tests/test_noise_bench.py``.
+   * - Q11
+     - The noise estimate takes each OTA's .noise density as slow against fs, leaving out their
+       white noise that the sampling folds into the band.
+     - low
+     - The datasheet, README and capacitor planner document say so.
+     - None: documents only.
    * - D1
      - With every leaf drawn, the whole filter's run alone would take about 34 minutes of wall
        time on 8 cores, and the other configurations ran after it.

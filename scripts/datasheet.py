@@ -695,7 +695,9 @@ def render(figures, records, open_items, plots, left_out, command, values=None):
     if any(result.row.bench == "noise" for result in figures):
         notes.append("The noise is an estimate. ngspice has no periodic noise analysis, so the figure is the power sum of "
                      "the OTAs' .noise density and the sampled kT/C noise of the crossing-point measure, with the "
-                     "capacitors measured at each corner.")
+                     "capacitors measured at each corner. The OTAs' noise enters at its in-band .noise density, "
+                     "so their white noise that the sampling folds into the band is left out, and the noise of the "
+                     "circuit can be higher than this estimate.")
     for result in figures:
         if result.row.stretch:
             notes.append(f"{result.row.about} is the stretch row. It is printed and gates nothing"

@@ -71,12 +71,13 @@ nets, and pbp_ctrl runs event-driven. The noise bench takes the capacitor arrays
 schematics and the bias generator extracted. The rejection and centre rows come from the
 real-number model, with its parameters from block simulations at the same corner. Noise is an
 estimate from .noise combined with the crossing-point kT/C measure, because ngspice has no
-periodic noise analysis. That run ended in SIGNOFF PASS for biquad1, biquad2, clkgen and bias,
-SIGNOFF OPEN for top, and SIGNOFF FAIL for the whole filter on the tune_agreement row at ss_cold
-and on one planted fault. The row is now listed as missed in signoff/pending, and the fault's
-patch was mended (doc/failures.md, Whole filter with every leaf drawn). The repeated run of
-commit 89e073e printed the same figures and ended in SIGNOFF OPEN for the whole filter, with
-only the listed items open and all six planted faults caught.
+periodic noise analysis, and it leaves out the OTAs' white noise folded by the sampling. That run
+ended in SIGNOFF PASS for biquad1, biquad2, clkgen and bias, SIGNOFF OPEN for top, and SIGNOFF
+FAIL for the whole filter on the tune_agreement row at ss_cold and on one planted fault. The row
+is now listed as missed in signoff/pending, and the fault's patch was mended (doc/failures.md,
+Whole filter with every leaf drawn). The repeated run of commit 89e073e printed the same figures
+and ended in SIGNOFF OPEN for the whole filter, with only the listed items open and all six
+planted faults caught.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|

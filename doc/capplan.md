@@ -145,4 +145,4 @@ Other scripts can import the planner as a library. The capacitances passed to th
 | `unit_capacitance(unit_um, corner)` | one unit's capacitance at the nom, low or high MIM corner |
 | `make_plan(total_f)` | the whole plan as the command prints it |
 
-The OTA part takes the OTA noise as slow compared with fs. Each transfer then injects (sum_j k_ij) e(n) + e(n) - e(n-1) into the integrator, so the output density from OTA i is |G_i|² |sum_j k_ij + 1 - z^-1|² times its input density.
+The OTA part takes the OTA noise as slow compared with fs. That holds for their flicker noise. Their white noise spans the closed-loop bandwidth and folds into the band when sampled, and the estimate leaves that part out. Each transfer then injects (sum_j k_ij) e(n) + e(n) - e(n-1) into the integrator, so the output density from OTA i is |G_i|² |sum_j k_ij + 1 - z^-1|² times its input density.

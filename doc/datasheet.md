@@ -138,7 +138,7 @@ that no row holds.
 | 3 | 3.85 | 3.39 to 4.36 | ss_cold | 0.7396 | 0.7269 | 34.83 | 33.23 | 0.0877 | 71.71 |
 | 3 | 3.85 | 3.39 to 4.36 | ff_hot | 0.205 | 0.1933 | 34.83 | 33.23 | 0.0886 | 94.07 |
 
-The noise is an estimate. ngspice has no periodic noise analysis, so the figure is the power sum of the OTAs' .noise density and the sampled kT/C noise of the crossing-point measure, with the capacitors measured at each corner.
+The noise is an estimate. ngspice has no periodic noise analysis, so the figure is the power sum of the OTAs' .noise density and the sampled kT/C noise of the crossing-point measure, with the capacitors measured at each corner. The OTAs' noise enters at its in-band .noise density, so their white noise that the sampling folds into the band is left out, and the noise of the circuit can be higher than this estimate.
 
 THD at 300 mV peak, 1.36 kHz is the stretch row. It is printed and gates nothing, and it is missed here.
 
